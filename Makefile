@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------------------------
+# Makefile  build, check and sign off the sursig stage
+# ------------------------------------------------------------------------------------------------
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+SURSIG  := $(VENV)/bin/sursig
+PARAMS  := specs/ota.toml
+CELLS   := ota bias
+
+NETLISTS := $(CELLS:%=netlists/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+SOURCES  := $(shell find sursig -name '*.py') pyproject.toml
+
+.PHONY: design venv netlist gds signoff pvt test check-guard clean
+
+# ---- environment ----
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# ---- generated views ----
+netlist: $(NETLISTS) build/netlists/.built
+
+$(NETLISTS) &: $(PARAMS) $(SOURCES) | venv
+	$(SURSIG) netlist --params $(PARAMS) --out netlists
+
+build/netlists/.built: $(PARAMS) $(SOURCES) | venv
+	$(SURSIG) netlist --params $(PARAMS) --out build/netlists
+	touch $@
+
+gds: $(GDS)
+
+$(GDS) &: $(PARAMS) $(SOURCES) | venv
+	$(SURSIG) layout --params $(PARAMS) --out build/gds
+
+# ---- the main job: the OTA through extraction and its bench at tt_27 ----
+design: netlist gds
+	signoff run signoff/mdac.toml --only drc,lvs,pex
+	signoff sim signoff/mdac.toml ota_ac --corner tt_27
+
+# ---- checks ----
+check-guard: build/gds/ota.gds | venv
+	$(PYTHON) -m sursig.checks.guard build/gds/ota.gds --top ota --guarded ota_input_pair
+
+signoff: netlist gds
+	signoff run signoff/mdac.toml
+
+pvt: netlist gds
+	signoff run signoff/mdac_pvt.toml
+
+test: netlist gds
+	$(PYTHON) -m pytest -q
+	signoff run signoff/mdac.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------------------------------------
+# ota.py  two-stage folded-cascode Miller OTA
+# ------------------------------------------------------------------------------------------------
+from dataclasses import dataclass, fields
+
+from sursig.cells.devices import Mim, Mos, SizeError, subckt
+
+PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbp", "vbpc", "vbn", "vbnc", "p1", "p1_b", "vdd", "vss"]
+
+
+@dataclass(frozen=True)
+class Device:
+    w_um:    float
+    l_um:    float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class OtaParams:
+    tail:          Device
+    pair:          Device
+    sink:          Device
+    cascode_n:     Device
+    cascode_p:     Device
+    source_p:      Device
+    driver:        Device
+    load:          Device
+    null:          Device
+    reset_n:       Device
+    reset_p:       Device
+    miller_w_um:   float
+    miller_l_um:   float
+
+    @classmethod
+    def from_dict(cls, table: dict) -> "OtaParams":
+        values = {}
+        for field in fields(cls):
+            if field.name not in table:
+                raise SizeError(f"ota: parameter {field.name} is missing")
+            entry = table[field.name]
+            if field.type in ("Device", Device):
+                if not isinstance(entry, dict):
+                    raise SizeError(f"ota: parameter {field.name} must be a table of w_um, l_um and fingers")
+                missing = [key for key in ("w_um", "l_um", "fingers") if key not in entry]
+                if missing:
+                    raise SizeError(f"ota: parameter {field.name} lacks {', '.join(missing)}")
+                extra = sorted(set(entry) - {"w_um", "l_um", "fingers"})
+                if extra:
+                    raise SizeError(f"ota: parameter {field.name} has unknown keys {', '.join(extra)}")
+                values[field.name] = Device(entry["w_um"], entry["l_um"], entry["fingers"])
+            else:
+                if not isinstance(entry, (int, float)) or isinstance(entry, bool):
+                    raise SizeError(f"ota: parameter {field.name} must be a number")
+                values[field.name] = float(entry)
+        unknown = sorted(set(table) - {field.name for field in fields(cls)})
+        if unknown:
+            raise SizeError(f"ota: unknown parameters {', '.join(unknown)}")
+        return cls(**values)
+
+
+def devices(p: OtaParams) -> list:
+    def mos(name, kind, size, drain, gate, source):
+        body = "vss" if kind == "nfet" else "vdd"
+        return Mos(name, kind, drain, gate, source, body, size.w_um, size.l_um, size.fingers)
+
+    return [
+        mos("tail",   "pfet", p.tail,      "tail", "vbp",  "vdd"),
+        mos("pair_p", "pfet", p.pair,      "fold_p", "inp", "tail"),
+        mos("pair_n", "pfet", p.pair,      "fold_n", "inn", "tail"),
+        mos("sink_p", "nfet", p.sink,      "fold_p", "vbn", "vss"),
+        mos("sink_n", "nfet", p.sink,      "fold_n", "vbn", "vss"),
+        mos("casn_p", "nfet", p.cascode_n, "first_p", "vbnc", "fold_p"),
+        mos("casn_n", "nfet", p.cascode_n, "first_n", "vbnc", "fold_n"),
+        mos("casp_p", "pfet", p.cascode_p, "first_p", "vbpc", "top_p"),
+        mos("casp_n", "pfet", p.cascode_p, "first_n", "vbpc", "top_n"),
+        mos("srcp_p", "pfet", p.source_p,  "top_p", "cmc", "vdd"),
+        mos("srcp_n", "pfet", p.source_p,  "top_n", "cmc", "vdd"),
+        mos("drv_p",  "nfet", p.driver,    "outp", "first_p", "vss"),
+        mos("drv_n",  "nfet", p.driver,    "outn", "first_n", "vss"),
+        mos("load_p", "pfet", p.load,      "outp", "vbp", "vdd"),
+        mos("load_n", "pfet", p.load,      "outn", "vbp", "vdd"),
+        mos("null_p", "nfet", p.null,      "miller_p", "vdd", "first_p"),
+        mos("null_n", "nfet", p.null,      "miller_n", "vdd", "first_n"),
+        Mim("cc_p", "miller_p", "outp", p.miller_w_um, p.miller_l_um),
+        Mim("cc_n", "miller_n", "outn", p.miller_w_um, p.miller_l_um),
+        mos("rstn_first", "nfet", p.reset_n, "first_p", "p1",   "first_n"),
+        mos("rstp_first", "pfet", p.reset_p, "first_p", "p1_b", "first_n"),
+        mos("rstn_out",   "nfet", p.reset_n, "outp",    "p1",   "outn"),
+        mos("rstp_out",   "pfet", p.reset_p, "outp",    "p1_b", "outn"),
+    ]
+
+
+def netlist(p: OtaParams, generator: str = "sursig netlist") -> str:
+    return subckt("ota", PORTS, devices(p), generator)

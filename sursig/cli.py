@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------------------------
+# cli.py  the sursig command line
+# ------------------------------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from sursig import params
+from sursig.cells import bias as bias_cell
+from sursig.cells import ota as ota_cell
+from sursig.cells.devices import SizeError
+
+GENERATOR = "sursig netlist"
+
+
+def netlist(args) -> int:
+    ota, bias = params.load(args.params)
+    texts = {
+        "ota.spice":  ota_cell.netlist(ota, GENERATOR),
+        "bias.spice": bias_cell.netlist(bias, GENERATOR),
+    }
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (out / name).write_text(text)
+        print(f"wrote {out / name}")
+    return 0
+
+
+def layout(args) -> int:
+    from sursig.layout import cells as layout_cells
+
+    ota, bias = params.load(args.params)
+    libraries = {
+        "ota":  layout_cells.ota_library(ota),
+        "bias": layout_cells.bias_library(bias),
+    }
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, library in libraries.items():
+        library.write_gds(str(out / f"{name}.gds"))
+        print(f"wrote {out / name}.gds")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="sursig")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, default_out in (("netlist", netlist, "netlists"), ("layout", layout, "build/gds")):
+        command = commands.add_parser(name)
+        command.add_argument("--params", default="specs/ota.toml")
+        command.add_argument("--out", default=default_out)
+        command.set_defaults(function=function)
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args)
+    except (params.ParameterFileError, SizeError) as error:
+        print(f"sursig {args.command}: {error}", file=sys.stderr)
+        print(f"sursig {args.command}: nothing written", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

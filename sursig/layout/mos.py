@@ -1,0 +1,301 @@
+# ------------------------------------------------------------------------------------------------
+# mos.py  multi-finger lvt transistors in gdstk
+# ------------------------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import gdstk
+
+from sursig.layout import rules
+from sursig.layout.route import Rect, bounds, cut_row, fit_area, grow, rect, rectangle
+
+MODELS = {
+    "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+}
+
+MINIMUM_LENGTH = {
+    "nfet_01v8_lvt": (rules.POLY_WIDTH,      "poly.1a"),
+    "pfet_01v8_lvt": (rules.PFET_LVT_LENGTH, "poly.1b"),
+}
+
+# A contact row holds its cuts this far in from the met1 strap's long edges.
+ROW_INSET   = rules.MET1_ENCLOSE_MCON_END
+ROW_HEIGHT  = round(rules.MCON_SIZE + 2 * ROW_INSET, 3)
+ROW_SPACE   = rules.MET1_SPACE
+
+# Diffusion beyond the outer poly: contact, gate clearance and the diffusion's end enclosure.
+END_LENGTH  = round(max(rules.DIFF_ENCLOSE_LICON_END + rules.LICON_SIZE + rules.LICON_GATE_SPACE,
+                        rules.DIFF_EXTEND_POLY), 3)
+# Poly to poly across one contacted source or drain.
+STRIP_GAP   = round(max(rules.LICON_SIZE + 2 * rules.LICON_GATE_SPACE, rules.POLY_SPACE,
+                        rules.DIFF_EXTEND_POLY), 3)
+
+
+# ================================================================================================
+# Parameters and results
+# ================================================================================================
+
+@dataclass(frozen=True)
+class MosParams:
+    kind:    str        # nfet_01v8_lvt or pfet_01v8_lvt
+    w_um:    float      # width of one finger
+    l_um:    float
+    fingers: int
+
+    def __post_init__(self):
+        if self.kind not in MODELS:
+            raise ValueError(f"{self.kind}: unknown device; the devices are {', '.join(MODELS)}")
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
+            raise ValueError(f"{self.kind}: finger count {self.fingers} must be a whole number of at least 1")
+        for name, value in (("w_um", self.w_um), ("l_um", self.l_um)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise ValueError(f"{self.kind}: {name} = {value} must be a positive length")
+            if not rules.on_grid(value):
+                raise ValueError(f"{self.kind}: {name} = {value} um is off the {rules.GRID} um grid (x.1b)")
+        if self.w_um < rules.CHANNEL_WIDTH - 1e-9:
+            raise ValueError(f"{self.kind}: finger width {self.w_um} um is under the "
+                             f"{rules.CHANNEL_WIDTH} um minimum channel width (difftap.2)")
+        length, rule = MINIMUM_LENGTH[self.kind]
+        if self.l_um < length - 1e-9:
+            raise ValueError(f"{self.kind}: length {self.l_um} um is under the {length} um minimum ({rule})")
+
+    @property
+    def model(self) -> str:
+        return MODELS[self.kind]
+
+    @property
+    def p_type(self) -> bool:
+        return self.kind.startswith("pfet")
+
+
+@dataclass(frozen=True)
+class MosPorts:
+    straps:    dict             # "d", "g", "s" to the met1 strap
+    bbox:      Rect
+    diffusion: Rect
+    nwell:     Rect | None = None
+
+
+@dataclass(frozen=True)
+class PairLayout:
+    cell:      gdstk.Cell
+    straps:    dict             # gate_a, gate_b, drain_a, drain_b, source to the met1 strap
+    bbox:      Rect
+    order:     str              # finger order from left to right, A and B
+    diffusion: Rect
+    nwell:     Rect | None = None
+    # Crossings routed on met2 inside the pair cell; none, since every strap is a met1 row.
+    met2_crossings: bool = False
+
+
+# ================================================================================================
+# Finger plan
+# ================================================================================================
+
+@dataclass(frozen=True)
+class Row:
+    name:    str
+    gate:    bool
+    members: tuple              # strip indices for a source or drain row, finger indices for a gate row
+
+
+@dataclass(frozen=True)
+class Plan:
+    params:  MosParams
+    above:   list               # rows above the diffusion, innermost first
+    below:   list               # rows below the diffusion, innermost first
+
+    @property
+    def pitch(self) -> float:
+        return round(self.params.l_um + STRIP_GAP, 3)
+
+    def finger(self, index: int) -> Rect:
+        x0 = END_LENGTH + index * self.pitch
+        return rect(x0, 0.0, x0 + self.params.l_um, self.params.w_um)
+
+    def strip_contact_x(self, index: int) -> float:
+        return rules.snap(index * self.pitch + rules.DIFF_ENCLOSE_LICON_END)
+
+    @property
+    def diffusion(self) -> Rect:
+        count = self.params.fingers
+        return rect(0.0, 0.0, 2 * END_LENGTH + count * self.params.l_um + (count - 1) * STRIP_GAP, self.params.w_um)
+
+
+def gate_clearance(plan: Plan, shared: bool) -> float:
+    """Least distance from the diffusion edge to a gate row's met1 strap."""
+    contact = max(rules.POLY_LICON_DIFF_SPACE, rules.NPC_GATE_SPACE + rules.NPC_ENCLOSE_POLY_LICON)
+    if plan.params.p_type:
+        contact = max(contact, rules.IMPLANT_ENCLOSE_DIFF + rules.POLY_LICON_PSDM_SPACE)
+    if not shared:
+        # Fingers of the other gate end in a cap here, and the bar must clear it.
+        contact = max(contact, rules.POLY_EXTEND_DIFF + rules.POLY_SPACE + rules.POLY_ENCLOSE_LICON_END)
+    return rules.snap_up(contact - ROW_INSET)
+
+
+def row_spans(plan: Plan, rows: list, upward: bool, shared: bool) -> dict:
+    """The y span of each row's met1 strap, stacked outward from the diffusion."""
+    spans, reach = {}, 0.0
+    for index, row in enumerate(rows):
+        start = gate_clearance(plan, shared) if row.gate else 0.0
+        if index:
+            start = max(start, reach + ROW_SPACE)
+        reach = start + ROW_HEIGHT
+        if upward:
+            spans[row.name] = (plan.params.w_um + start, plan.params.w_um + reach)
+        else:
+            spans[row.name] = (-reach, -start)
+    return spans
+
+
+# ================================================================================================
+# Drawing
+# ================================================================================================
+
+def draw(cell: gdstk.Cell, plan: Plan, origin: tuple[float, float]) -> tuple[dict, Rect, Rect, Rect | None]:
+    params   = plan.params
+    ox, oy   = rules.snap(origin[0]), rules.snap(origin[1])
+    if not (rules.on_grid(origin[0]) and rules.on_grid(origin[1])):
+        raise ValueError(f"{params.kind}: origin {origin} is off the {rules.GRID} um grid (x.1b)")
+    shared   = len({row.name for row in plan.above + plan.below if row.gate}) == 1
+    spans    = row_spans(plan, plan.above, True, shared) | row_spans(plan, plan.below, False, shared)
+    drawn    = []
+
+    def put(layer: str, box: Rect) -> Rect:
+        placed = rect(box[0] + ox, box[1] + oy, box[2] + ox, box[3] + oy)
+        drawn.append(rectangle(cell, layer, placed))
+        return placed
+
+    diffusion = plan.diffusion
+    left, right = diffusion[0], diffusion[2]
+    contact_count, contact_offset = cut_row(params.w_um, rules.LICON_SIZE, rules.LICON_SPACE,
+                                            rules.DIFF_ENCLOSE_LICON)
+
+    # Diffusion, implant and threshold adjust
+    put("diff", diffusion)
+    put("psdm" if params.p_type else "nsdm", grow(diffusion, rules.IMPLANT_ENCLOSE_DIFF))
+    lvtn  = grow(diffusion, rules.LVTN_ENCLOSE_GATE)
+    put("lvtn", lvtn)
+    nwell = put("nwell", grow(lvtn, rules.NWELL_ENCLOSE_LVTN)) if params.p_type else None
+
+    # Source and drain contacts
+    straps = {}
+    where  = {}
+    for row in plan.above + plan.below:
+        if not row.gate:
+            for strip in row.members:
+                where[strip] = row.name
+
+    for strip in range(params.fingers + 1):
+        x0      = plan.strip_contact_x(strip)
+        x1      = x0 + rules.LICON_SIZE
+        bottom  = contact_offset
+        top     = bottom + contact_count * (rules.LICON_SIZE + rules.LICON_SPACE) - rules.LICON_SPACE
+        for index in range(contact_count):
+            y0 = bottom + index * (rules.LICON_SIZE + rules.LICON_SPACE)
+            put("licon1", rect(x0, y0, x1, y0 + rules.LICON_SIZE))
+        span    = spans[where[strip]]
+        cut_y0  = span[0] + ROW_INSET
+        li_y0   = min(bottom - rules.LI_ENCLOSE_LICON_END, cut_y0)
+        li_y1   = max(top + rules.LI_ENCLOSE_LICON_END, cut_y0 + rules.MCON_SIZE)
+        put("li1", rect(x0, li_y0, x1, li_y1))
+        put("mcon", rect(x0, cut_y0, x1, cut_y0 + rules.MCON_SIZE))
+
+    # Gate fingers, bars and contacts
+    for row in plan.above + plan.below:
+        if not row.gate:
+            continue
+        span     = spans[row.name]
+        cut_y0   = span[0] + ROW_INSET
+        contacts = []
+        for finger in row.members:
+            box    = plan.finger(finger)
+            middle = rules.snap_down((box[0] + box[2]) / 2 - rules.LICON_SIZE / 2)
+            contacts.append(rect(middle, cut_y0, middle + rules.LICON_SIZE, cut_y0 + rules.MCON_SIZE))
+        reach    = bounds(contacts)
+        fingers  = bounds(plan.finger(finger) for finger in row.members)
+        bar      = rect(min(fingers[0], reach[0] - rules.POLY_ENCLOSE_LICON),
+                        reach[1] - rules.POLY_ENCLOSE_LICON_END,
+                        max(fingers[2], reach[2] + rules.POLY_ENCLOSE_LICON),
+                        reach[3] + rules.POLY_ENCLOSE_LICON_END)
+        put("poly", bar)
+        put("npc", grow(reach, rules.NPC_ENCLOSE_POLY_LICON))
+        for contact in contacts:
+            put("licon1", contact)
+            put("mcon", contact)
+        put("li1", fit_area(grow(reach, rules.LI_ENCLOSE_LICON_END, 0.0), rules.LI_AREA))
+        for finger in row.members:
+            box = plan.finger(finger)
+            if span[0] > params.w_um:
+                put("poly", rect(box[0], -rules.POLY_EXTEND_DIFF, box[2], bar[3]))
+            else:
+                put("poly", rect(box[0], bar[1], box[2], params.w_um + rules.POLY_EXTEND_DIFF))
+
+    # Fingers that no gate row below or above reaches keep their plain end caps.
+    gated = {finger for row in plan.above + plan.below if row.gate for finger in row.members}
+    for finger in range(params.fingers):
+        if finger not in gated:
+            box = plan.finger(finger)
+            put("poly", rect(box[0], -rules.POLY_EXTEND_DIFF, box[2], params.w_um + rules.POLY_EXTEND_DIFF))
+
+    # Met1 straps
+    for name, span in spans.items():
+        straps[name] = put("met1", rect(left, span[0], right, span[1]))
+
+    return straps, bounds(drawn), rect(left + ox, oy, right + ox, params.w_um + oy), nwell
+
+
+# ================================================================================================
+# Single device
+# ================================================================================================
+
+def draw_mos(cell: gdstk.Cell, params: MosParams, origin: tuple[float, float] = (0.0, 0.0)) -> MosPorts:
+    """One transistor with its fingers in one diffusion whose lower left corner is at origin.
+
+    Sources are the even strips counted from the left and meet the strap below the diffusion;
+    drains meet the strap above it, and the gate strap lies above the drain strap.
+    """
+    strips = range(params.fingers + 1)
+    plan   = Plan(params,
+                  above=[Row("d", False, tuple(s for s in strips if s % 2)),
+                         Row("g", True, tuple(range(params.fingers)))],
+                  below=[Row("s", False, tuple(s for s in strips if s % 2 == 0))])
+    straps, bbox, diffusion, nwell = draw(cell, plan, origin)
+    return MosPorts(straps, bbox, diffusion, nwell)
+
+
+# ================================================================================================
+# Differential pair
+# ================================================================================================
+
+def pair_order(fingers_per_side: int) -> str:
+    return "".join("ABBA"[index % 4] for index in range(2 * fingers_per_side))
+
+
+def draw_pair(name: str, params: MosParams, origin: tuple[float, float] = (0.0, 0.0)) -> PairLayout:
+    """Two matched transistors in one diffusion, fingers in ABBA order, in a new cell.
+
+    params.fingers counts the fingers of one side. Drains are the even strips and alternate
+    between A and B; sources are the odd strips and are shared. From the bottom, the met1
+    rows are gate_b, source, then the diffusion, then drain_a, drain_b and gate_a.
+    """
+    if params.fingers % 2:
+        raise ValueError(f"{params.kind}: a common-centroid pair needs an even finger count a side, "
+                         f"not {params.fingers}")
+    order  = pair_order(params.fingers)
+    total  = MosParams(params.kind, params.w_um, params.l_um, len(order))
+    strips = range(len(order) + 1)
+
+    def drain_side(strip: int) -> str:
+        return order[strip - 1] if strip else order[0]
+
+    plan = Plan(total,
+                above=[Row("drain_a", False, tuple(s for s in strips if s % 2 == 0 and drain_side(s) == "A")),
+                       Row("drain_b", False, tuple(s for s in strips if s % 2 == 0 and drain_side(s) == "B")),
+                       Row("gate_a", True, tuple(i for i, side in enumerate(order) if side == "A"))],
+                below=[Row("source", False, tuple(s for s in strips if s % 2)),
+                       Row("gate_b", True, tuple(i for i, side in enumerate(order) if side == "B"))])
+    cell = gdstk.Cell(name)
+    straps, bbox, diffusion, nwell = draw(cell, plan, origin)
+    return PairLayout(cell, straps, bbox, order, diffusion, nwell)

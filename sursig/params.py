@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------------------------
+# params.py  reading cell parameter files
+# ------------------------------------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
+from sursig.cells.bias import BiasParams
+from sursig.cells.devices import SizeError
+from sursig.cells.ota import OtaParams
+
+
+class ParameterFileError(ValueError):
+    pass
+
+
+def load(path: str | Path) -> tuple[OtaParams, BiasParams]:
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterFileError(f"{path}: parameter file not found")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParameterFileError(f"{path}: not readable as TOML ({error})") from None
+    for section in ("ota", "bias"):
+        if not isinstance(table.get(section), dict):
+            raise ParameterFileError(f"{path}: section [{section}] is missing")
+    try:
+        ota = OtaParams.from_dict(table["ota"])
+        bias = BiasParams.from_dict(table["bias"])
+        from sursig.cells import bias as bias_cell, ota as ota_cell
+        ota_cell.devices(ota)
+        bias_cell.devices(bias)
+    except SizeError as error:
+        raise ParameterFileError(f"{path}: {error}") from None
+    return ota, bias
