@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------------------------
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
-SURSIG  := $(VENV)/bin/sursig
+# The tree's own sources come first, so that a patched copy runs its own code.
+RUN     := PYTHONPATH=$(CURDIR) $(PYTHON)
+SURSIG  := $(RUN) -m sursig.cli
 PARAMS  := specs/ota.toml
 CELLS   := ota bias
 
@@ -44,7 +46,7 @@ design: netlist gds
 
 # ---- checks ----
 check-guard: build/gds/ota.gds | venv
-	$(PYTHON) -m sursig.checks.guard build/gds/ota.gds --top ota --guarded ota_input_pair
+	$(RUN) -m sursig.checks.guard build/gds/ota.gds --top ota --guarded ota_input_pair
 
 signoff: netlist gds
 	signoff run signoff/mdac.toml
@@ -53,7 +55,7 @@ pvt: netlist gds
 	signoff run signoff/mdac_pvt.toml
 
 test: netlist gds
-	$(PYTHON) -m pytest -q
+	$(RUN) -m pytest -q
 	signoff run signoff/mdac.toml
 
 clean:

@@ -1,4 +1,4 @@
-ota_ac: open-loop gain, unity-gain frequency and phase margin of the OTA
+ota_ac: open-loop gain, unity-gain frequency and phase margins of the OTA
 * ------------------------------------------------------------------------------------------------
 * ota_ac.sp  OTA open-loop ac bench with bench-held common modes
 * ------------------------------------------------------------------------------------------------
@@ -74,6 +74,16 @@ foreach swing 0 0.8 -0.8
     let pm = 180 + phase_unity
     echo "ugf_mhz = $&ugf"
     echo "pm_deg = $&pm"
+*   the loop at the planned feedback factor of 0.45 crosses where the open-loop gain is 6.94 dB
+    meas ac crossing when gain = 6.94
+    meas ac phase_crossing find phase when gain = 6.94
+    meas ac pole when phase = -135
+    let crossing_mhz = crossing/1e6
+    let pm_beta = 180 + phase_crossing
+    let second_pole = pole/1e6
+    echo "crossover_beta_mhz = $&crossing_mhz"
+    echo "pm_beta_deg = $&pm_beta"
+    echo "second_pole_mhz = $&second_pole"
   end
 end
 

@@ -8,7 +8,6 @@ from pathlib import Path
 from sursig import params
 from sursig.cells import bias as bias_cell
 from sursig.cells import ota as ota_cell
-from sursig.cells.devices import SizeError
 
 GENERATOR = "sursig netlist"
 
@@ -54,7 +53,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (params.ParameterFileError, SizeError) as error:
+    except ValueError as error:
         print(f"sursig {args.command}: {error}", file=sys.stderr)
         print(f"sursig {args.command}: nothing written", file=sys.stderr)
         return 2

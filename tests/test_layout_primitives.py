@@ -468,9 +468,10 @@ MAGIC_RULES = {
 
 def kit_file(*parts):
     root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.skip("PDK_ROOT is not set, so the kit's decks cannot be read")
-    return Path(root, "sky130A", "libs.tech", *parts)
+    assert root, "PDK_ROOT is not set, so the kit's decks cannot be read"
+    path = Path(root, "sky130A", "libs.tech", *parts)
+    assert path.is_file(), f"the kit has no {path.name}"
+    return path
 
 
 def test_rules_match_the_klayout_deck():

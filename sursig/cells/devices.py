@@ -3,15 +3,21 @@
 # ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
+from sursig.layout import rules
+
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 MIM  = "sky130_fd_pr__cap_mim_m3_1"
 
-NFET_MIN_W_UM = 0.42
-NFET_MIN_L_UM = 0.15
-PFET_MIN_W_UM = 0.42
-PFET_MIN_L_UM = 0.35
-MIM_MIN_SIDE_UM = 2.0
+NFET_MIN_W_UM   = rules.CHANNEL_WIDTH
+NFET_MIN_L_UM   = rules.POLY_WIDTH
+PFET_MIN_W_UM   = rules.CHANNEL_WIDTH
+PFET_MIN_L_UM   = rules.PFET_LVT_LENGTH
+MIM_MIN_SIDE_UM = rules.CAPM_WIDTH
+
+
+def is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 class SizeError(ValueError):
@@ -34,11 +40,11 @@ class Mos:
         where = f"{self.name} ({self.kind})"
         if self.kind not in ("nfet", "pfet"):
             raise SizeError(f"{where}: kind must be nfet or pfet")
-        if not isinstance(self.fingers, int) or self.fingers < 1:
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
             raise SizeError(f"{where}: finger count {self.fingers} must be a whole number of at least 1")
         for label, value in (("w_um", self.w_um), ("l_um", self.l_um)):
-            if not isinstance(value, (int, float)) or value <= 0:
-                raise SizeError(f"{where}: {label} = {value} must be positive")
+            if not is_number(value) or value <= 0:
+                raise SizeError(f"{where}: {label} = {value!r} must be a positive number")
         min_w = NFET_MIN_W_UM if self.kind == "nfet" else PFET_MIN_W_UM
         min_l = NFET_MIN_L_UM if self.kind == "nfet" else PFET_MIN_L_UM
         model = NFET if self.kind == "nfet" else PFET
@@ -74,8 +80,9 @@ class Mim:
 
     def __post_init__(self):
         for label, value in (("w_um", self.w_um), ("l_um", self.l_um)):
-            if not isinstance(value, (int, float)) or value < MIM_MIN_SIDE_UM:
-                raise SizeError(f"{self.name} (cap_mim_m3_1): {label} = {value} is under the {MIM_MIN_SIDE_UM} um minimum side")
+            if not is_number(value) or value < MIM_MIN_SIDE_UM:
+                raise SizeError(f"{self.name} (cap_mim_m3_1): {label} = {value!r} is under the {MIM_MIN_SIDE_UM} um "
+                                f"minimum side (capm.1)")
 
     def spice(self) -> str:
         return f"X{self.name} {self.top} {self.bottom} {MIM} W={self.w_um:g} L={self.l_um:g} m=1"
