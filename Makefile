@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=netlists/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(shell find sursig -name '*.py') pyproject.toml
 
-.PHONY: design venv netlist gds signoff pvt test check-guard clean
+.PHONY: design venv netlist gds signoff pvt corners test check-guard clean
 
 # ---- environment ----
 venv: $(VENV)/.installed
@@ -53,6 +53,9 @@ signoff: netlist gds
 
 pvt: netlist gds
 	signoff run signoff/mdac_pvt.toml
+
+corners: pvt
+	$(RUN) -m sursig.views.corners build/signoff/mdac_pvt --out doc/corners.rst
 
 test: netlist gds
 	$(RUN) -m pytest -q

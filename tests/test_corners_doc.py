@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------------------------
+# test_corners_doc.py  the corner table generator
+# ------------------------------------------------------------------------------------------------
+import json
+
+import pytest
+
+from sursig.views.corners import CornerError, corner_row, main, read_figures, worst
+
+LIMITS = '[[corner]]\nname = "tt_27"\n[[corner]]\nname = "ff_85"\n'
+
+
+def log_text(gains, extra=""):
+    lines = [f"dc_gain_db = {gain}" for gain in gains]
+    lines += ["ugf_mhz = 140", "pm_deg = 26", "crossover_beta_mhz = 78", "pm_beta_deg = 51",
+              "second_pole_mhz = 93"]
+    return "\n".join(lines) + "\n" + extra
+
+
+def make_run(tmp_path, logs):
+    run = tmp_path / "run"
+    for corner, text in logs.items():
+        folder = run / "spec" / "ota_ac" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    return run
+
+
+def test_table_names_the_least_gain_in_either_order(tmp_path):
+    for first, second in ((80.0, 79.0), (79.0, 80.0)):
+        run = make_run(tmp_path / f"{first}", {"tt_27": log_text([87, first, second]),
+                                               "ff_85": log_text([83, 81, 82])})
+        out = tmp_path / f"{first}.rst"
+        assert main([str(run), "--limits", str(tmp_path / f"{first}" / "limits.toml"), "--out", str(out)]) == 0
+        assert "The least gain is 79.0 dB, at tt_27" in out.read_text()
+
+
+def test_worst_picks_the_least_in_both_orders():
+    assert worst({"a": [1.0], "b": [2.0]}, 0) == ("a", 1.0)
+    assert worst({"b": [2.0], "a": [1.0]}, 0) == ("a", 1.0)
+
+
+def test_missing_corner_fails(tmp_path, capsys):
+    run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84])})
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert "run log not found" in capsys.readouterr().err
+    assert not (tmp_path / "o.rst").exists()
+
+
+def test_missing_report_fails(tmp_path, capsys):
+    run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
+    (run / "report.json").unlink()
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert "report is missing" in capsys.readouterr().err
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("dc_gain_db = 8O.1\n")
+    with pytest.raises(CornerError, match="has no number"):
+        read_figures(log)
+
+
+def test_wrong_count_of_gains_fails():
+    with pytest.raises(CornerError, match="expected 3 dc_gain_db"):
+        corner_row({"dc_gain_db": [87.0, 84.0]}, "tt_27")
+
+
+def test_missing_figure_fails():
+    figures = read_figures_from(log_text([87, 84, 84]).replace("pm_deg = 26\n", ""))
+    with pytest.raises(CornerError, match="expected one pm_deg"):
+        corner_row(figures, "tt_27")
+
+
+def read_figures_from(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures

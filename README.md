@@ -1,0 +1,49 @@
+# sursig
+
+sursig sizes and builds the first stage of a SHA-less pipeline ADC on the SKY130A kit. The stage
+is a differential flip-around MDAC with 1.5 bits per stage, a two-stage folded-cascode Miller OTA,
+switched-capacitor common-mode feedback, two dynamic comparators with built-in thresholds and a
+bootstrapped NMOS input switch, on nfet_01v8_lvt, pfet_01v8_lvt and cap_mim_m3_1 at 1.5 V. It
+converts at 20 MS/s with a full scale of 1.6 Vpp differential.
+
+The OTA and its bias are built through the whole flow: a typed generator writes their netlists
+and layouts, and `signoff` checks DRC, LVS, extraction and the OTA's open-loop gain after
+extraction. The other cells, benches and views are listed as open items in signoff/pending.
+
+## 1. Commands
+
+Two commands serve a fresh machine. Each sets up what it needs, a Python 3.11 virtual
+environment in .venv with the packages of pyproject.toml.
+
+| Command       | What it does                                                                                  |
+|---------------|-----------------------------------------------------------------------------------------------|
+| `make design` | writes the OTA and bias netlists and layouts from specs/ota.toml, runs DRC, LVS and extraction, and runs the ota_ac bench on the extracted OTA at tt_27 |
+| `make test`   | runs pytest, then `signoff run signoff/mdac.toml` (tt_27, ss_85 and ff_85)                     |
+
+Other targets are `make netlist`, `make gds`, `make check-guard` (the guard-ring check of the
+OTA's input pair), `make pvt` (every corner and both crossings, outside CI) and `make corners`
+(the pvt run and doc/corners.rst).
+
+## 2. Tools
+
+The project needs ngspice 45, Magic, netgen, KLayout 0.30, the SKY130A kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command that judges DRC, LVS, extraction, the specification rows and the
+planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+## 3. Tree
+
+The table lists where each part lives.
+
+| Folder          | Contents                                                                    |
+|-----------------|-----------------------------------------------------------------------------|
+| specs/          | device sizes of the OTA and its bias                                        |
+| sursig/cells/   | the cells' devices and netlist writers                                      |
+| sursig/layout/  | the drawing primitives, their rules, and the row-and-channel assembler      |
+| sursig/checks/  | the guard-ring check                                                        |
+| sursig/views/   | writers of documents from runs                                              |
+| netlists/       | generated schematics, committed                                             |
+| benches/        | ngspice benches                                                             |
+| signoff/        | the run configurations, the locked limits and the pending list              |
+| doc/            | the design-review table and the corner figures                              |
+| tests/          | pytest; tests/cases holds generator inputs, tests/faults the planted faults |
