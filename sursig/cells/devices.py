@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # devices.py  typed transistor and capacitor instances of a cell
 # ------------------------------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 from sursig.layout import rules
 
@@ -94,3 +94,44 @@ def subckt(name: str, ports: list[str], devices: list, generator: str) -> str:
     lines += [device.spice() for device in devices]
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Device:
+    w_um:    float
+    l_um:    float
+    fingers: int
+
+
+def read_params(cls, cell: str, table: dict):
+    """A cell's parameter dataclass from its TOML table: Device fields and plain numbers."""
+    names = {field.name for field in fields(cls)}
+    unknown = sorted(set(table) - names)
+    if unknown:
+        raise SizeError(f"{cell}: unknown parameters {', '.join(unknown)}")
+    values = {}
+    for field in fields(cls):
+        if field.name not in table:
+            raise SizeError(f"{cell}: parameter {field.name} is missing")
+        entry = table[field.name]
+        if field.type in ("Device", Device):
+            if not isinstance(entry, dict):
+                raise SizeError(f"{cell}: parameter {field.name} must be a table of w_um, l_um and fingers")
+            missing = [key for key in ("w_um", "l_um", "fingers") if key not in entry]
+            if missing:
+                raise SizeError(f"{cell}: parameter {field.name} lacks {', '.join(missing)}")
+            extra = sorted(set(entry) - {"w_um", "l_um", "fingers"})
+            if extra:
+                raise SizeError(f"{cell}: parameter {field.name} has unknown keys {', '.join(extra)}")
+            values[field.name] = Device(entry["w_um"], entry["l_um"], entry["fingers"])
+        else:
+            if not is_number(entry):
+                raise SizeError(f"{cell}: parameter {field.name} must be a number")
+            values[field.name] = float(entry)
+    return cls(**values)
+
+
+def mos(name: str, kind: str, size: Device, drain: str, gate: str, source: str) -> Mos:
+    """A transistor whose body is the supply of its kind."""
+    body = "vss" if kind == "nfet" else "vdd"
+    return Mos(name, kind, drain, gate, source, body, size.w_um, size.l_um, size.fingers)

@@ -1,18 +1,11 @@
 # ------------------------------------------------------------------------------------------------
 # ota.py  two-stage folded-cascode Miller OTA
 # ------------------------------------------------------------------------------------------------
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
-from sursig.cells.devices import Mim, Mos, SizeError, subckt
+from sursig.cells.devices import Device, Mim, mos, read_params, subckt
 
 PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbp", "vbpc", "vbn", "vbnc", "p1", "p1_b", "vdd", "vss"]
-
-
-@dataclass(frozen=True)
-class Device:
-    w_um:    float
-    l_um:    float
-    fingers: int
 
 
 @dataclass(frozen=True)
@@ -33,36 +26,10 @@ class OtaParams:
 
     @classmethod
     def from_dict(cls, table: dict) -> "OtaParams":
-        values = {}
-        for field in fields(cls):
-            if field.name not in table:
-                raise SizeError(f"ota: parameter {field.name} is missing")
-            entry = table[field.name]
-            if field.type in ("Device", Device):
-                if not isinstance(entry, dict):
-                    raise SizeError(f"ota: parameter {field.name} must be a table of w_um, l_um and fingers")
-                missing = [key for key in ("w_um", "l_um", "fingers") if key not in entry]
-                if missing:
-                    raise SizeError(f"ota: parameter {field.name} lacks {', '.join(missing)}")
-                extra = sorted(set(entry) - {"w_um", "l_um", "fingers"})
-                if extra:
-                    raise SizeError(f"ota: parameter {field.name} has unknown keys {', '.join(extra)}")
-                values[field.name] = Device(entry["w_um"], entry["l_um"], entry["fingers"])
-            else:
-                if not isinstance(entry, (int, float)) or isinstance(entry, bool):
-                    raise SizeError(f"ota: parameter {field.name} must be a number")
-                values[field.name] = float(entry)
-        unknown = sorted(set(table) - {field.name for field in fields(cls)})
-        if unknown:
-            raise SizeError(f"ota: unknown parameters {', '.join(unknown)}")
-        return cls(**values)
+        return read_params(cls, "ota", table)
 
 
 def devices(p: OtaParams) -> list:
-    def mos(name, kind, size, drain, gate, source):
-        body = "vss" if kind == "nfet" else "vdd"
-        return Mos(name, kind, drain, gate, source, body, size.w_um, size.l_um, size.fingers)
-
     return [
         mos("tail",   "pfet", p.tail,      "tail", "vbp",  "vdd"),
         mos("pair_p", "pfet", p.pair,      "fold_p", "inp", "tail"),

@@ -10,7 +10,7 @@ from sursig.layout import rules
 from sursig.layout.guard import draw_guard_ring
 from sursig.layout.mim import MimParams, draw_mim
 from sursig.layout.mos import MosParams, draw_mos, draw_pair
-from sursig.layout.route import Rect, bounds, grow, height, label, rect, rectangle, via_stack, width
+from sursig.layout.route import Rect, bounds, grow, height, label, rect, rectangle, shift, via_stack, width
 from sursig.layout.tap import TAP_WIDTH, TapParams, draw_tap
 
 DEVICE_GAP      = 2.0       # between device boxes in a row
@@ -36,7 +36,6 @@ class LayoutError(ValueError):
 class Terminal:
     net:   str
     strap: Rect
-    above: bool             # the block lies above the channel
     owner: str
 
 
@@ -122,18 +121,18 @@ def place_rows(assembly: Assembly, rows: list, above: bool, start_y: float, supp
                 origin = (rules.snap(x - block.bbox[0]), rules.snap(y - block.bbox[3]))
             block.origin = origin
             assembly.top.add(gdstk.Reference(block.cell, origin))
-            placed = shift_rect(block.bbox, origin)
+            placed = shift(block.bbox, *origin)
             row_boxes.append(placed)
-            row_wells += [shift_rect(well, origin) for well in block.nwell]
+            row_wells += [shift(well, *origin) for well in block.nwell]
             for net, strap in block.terminals:
-                terminals.append(Terminal(net, shift_rect(strap, origin), above, block.name))
+                terminals.append(Terminal(net, shift(strap, *origin), block.name))
             x = placed[2] + DEVICE_GAP
 
         extent = bounds(row_boxes)
         tap_kind = "ntap" if p_row else "ptap"
         tap_y = rules.snap(extent[3] + ROW_GAP) if above else rules.snap(extent[1] - ROW_GAP - TAP_WIDTH)
         row_tap = draw_tap(assembly.top, TapParams(tap_kind, rules.snap(width(extent))), (rules.snap(extent[0]), tap_y))
-        terminals.append(Terminal(supply[tap_kind], row_tap.strap, above, f"{tap_kind} row"))
+        terminals.append(Terminal(supply[tap_kind], row_tap.strap, f"{tap_kind} row"))
         if p_row:
             row_wells.append(row_tap.nwell)
 
@@ -176,10 +175,6 @@ def contiguous_wells(blocks: list, boxes: list) -> list:
 
 def clip_x(box: Rect, span: Rect) -> Rect:
     return rect(max(box[0], span[0]), box[1], min(box[2], span[2]), box[3])
-
-
-def shift_rect(box: Rect, origin: tuple) -> Rect:
-    return rect(box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
 
 
 # ================================================================================================
