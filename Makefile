@@ -39,6 +39,11 @@ gds: $(GDS)
 $(GDS) &: $(PARAMS) $(SOURCES) | venv
 	$(SURSIG) layout --params $(PARAMS) --out build/gds
 
+# ---- gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt at tt, ss and ff ----
+.PHONY: tables
+tables: | venv
+	$(SURSIG) tables
+
 # ---- the main job: the OTA through extraction and its bench at tt_27 ----
 design: netlist gds
 	signoff run signoff/mdac.toml --only drc,lvs,pex

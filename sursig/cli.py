@@ -2,6 +2,7 @@
 # cli.py  the sursig command line
 # ------------------------------------------------------------------------------------------------
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
@@ -42,7 +43,17 @@ def layout(args) -> int:
     return 0
 
 
+def tables(args) -> int:
+    from sursig.gmid import sweep
+
+    lengths = sweep.parse_list(args.lengths, "lengths") if args.lengths is not None else None
+    sweep.build(sweep.parse_list(args.corners, "corners"), sweep.parse_list(args.devices, "devices"),
+                lengths, Path(args.out), args.command_line)
+    return 0
+
+
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="sursig")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, default_out in (("netlist", netlist, "netlists"), ("layout", layout, "build/gds")):
@@ -50,7 +61,14 @@ def main(argv=None) -> int:
         command.add_argument("--params", default="specs/ota.toml")
         command.add_argument("--out", default=default_out)
         command.set_defaults(function=function)
+    command = commands.add_parser("tables")
+    command.add_argument("--corners", default="tt,ss,ff")
+    command.add_argument("--devices", default="nfet_01v8_lvt,pfet_01v8_lvt")
+    command.add_argument("--lengths", default=None)
+    command.add_argument("--out", default="data/gmid")
+    command.set_defaults(function=tables)
     args = parser.parse_args(argv)
+    args.command_line = shlex.join(["sursig", *argv])
     try:
         return args.function(args)
     except ValueError as error:

@@ -20,8 +20,9 @@ environment in .venv with the packages of pyproject.toml.
 | `make design` | writes the OTA and bias netlists and layouts from specs/ota.toml, runs DRC, LVS and extraction, and runs the ota_ac bench on the extracted OTA at tt_27 |
 | `make test`   | runs pytest, then `signoff run signoff/mdac.toml` (tt_27, ss_85 and ff_85)                     |
 
-Other targets are `make netlist`, `make gds`, `make check-guard` (the guard-ring check of the
-OTA's input pair), `make pvt` (every corner and both crossings, outside CI) and `make corners`
+Other targets are `make netlist`, `make gds`, `make tables` (the gm/ID tables of both lvt
+devices at tt, ss and ff in data/gmid), `make check-guard` (the guard-ring check of the OTA's
+input pair), `make pvt` (every corner and both crossings, outside CI) and `make corners`
 (the pvt run and doc/corners.rst).
 
 ## 2. Tools
@@ -38,12 +39,14 @@ The table lists where each part lives.
 | Folder          | Contents                                                                    |
 |-----------------|-----------------------------------------------------------------------------|
 | specs/          | device sizes of the OTA and its bias                                        |
+| data/gmid/      | generated gm/ID tables, committed with the command that made them           |
 | sursig/cells/   | the cells' devices and netlist writers                                      |
 | sursig/layout/  | the drawing primitives, their rules, and the row-and-channel assembler      |
 | sursig/checks/  | the guard-ring check                                                        |
-| sursig/views/   | writers of documents from runs                                              |
+| sursig/gmid/    | the gm/ID sweeps and the table lookup                                       |
+| sursig/views/   | writers of documents and plots from runs and tables                         |
 | netlists/       | generated schematics, committed                                             |
 | benches/        | ngspice benches                                                             |
 | signoff/        | the run configurations, the locked limits and the pending list              |
-| doc/            | the design-review table and the corner figures                              |
+| doc/            | the design-review table, the corner figures and the sizing study            |
 | tests/          | pytest; tests/cases holds generator inputs, tests/faults the planted faults |
