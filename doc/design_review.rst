@@ -28,12 +28,15 @@ that stands for it.
      - high
      - The OTA has a PMOS input pair and long-L current sources. The noise budget of all three
        terms comes with the sizing and the noise bench.
-     - Open: mdac:spec:input_noise and sursig:sizing:*.
+     - Open: ``mdac:spec:input_noise`` and ``sursig:sizing:*``.
    * - R2
      - The sampled noise omits the summing-node parasitic Cp, about 8 % of the noise.
      - high
-     - The Cp term is an addition to eq. 5 in the equations.
-     - Open: sursig:equations:*.
+     - The Cp term is coded as an addition to eq. 5, 2kT (Cs + Cf + Cp)/(Cs + Cf)^2 referred to
+       the input, beside eq. 5's own sampled term.
+     - tests/test_equations.py (test_sampled_input_noise_with_parasitic and
+       test_sampled_input_noise_without_parasitic_is_eq5_over_gain_squared). Its check against
+       the extracted capacitances waits for the noise bench (``mdac:spec:input_noise``).
    * - R3
      - An OTA that just meets 66 dB leaves 1.75 mV of settling error against 1.6 mV.
      - high
@@ -42,22 +45,22 @@ that stands for it.
        +-0.4 V a side, and the least is 79.2 dB at ff_85 after extraction.
      - ota_ac through signoff/mdac.toml (row ota_dc_gain) and signoff/mdac_pvt.toml
        (doc/corners.rst). The settling split waits for the settle bench
-       (mdac:spec:settling_error).
+       (``mdac:spec:settling_error``).
    * - R4
      - Without a reset in p1, p2 starts from a railed OTA.
      - high
      - Transmission gates on p1 join the two first-stage outputs and the two outputs.
-     - Open: the settle bench (mdac:spec:settling_error).
+     - Open: the settle bench (``mdac:spec:settling_error``).
    * - R5
      - Ratioed comparator inputs on VREFN sit below the lvt threshold.
      - high
      - Not built yet.
-     - Open: mdac:spec:comparator_threshold.
+     - Open: ``mdac:spec:comparator_threshold``.
    * - R6
      - The boosted gate over a substrate body fails the stress row by construction.
      - high
      - Not built yet.
-     - Open: mdac:spec:switch_stress.
+     - Open: ``mdac:spec:switch_stress``.
    * - R7
      - A node held only by capacitors lands at an arbitrary voltage in .op, and the figures are
        still judged.
@@ -71,20 +74,22 @@ that stands for it.
      - Fixed settle inputs 5 mV from the nominal threshold never cross the real one.
      - high
      - Not built yet.
-     - Open: mdac:spec:residue_range.
+     - Open: ``mdac:spec:residue_range``.
    * - R9
      - The plan carried one planted fault, aimed at the wrong check.
      - high
      - The input-pair guard ring removed (caught by make check-guard) and a poly spacing cut in
        the MOS primitive (caught by drc) are planted in signoff/mdac.toml. The others come with
        their parts.
-     - signoff run signoff/mdac.toml (faults). Open: sursig:cells:*, sursig:proof:* and
-       sursig:next:family_check.
+     - signoff run signoff/mdac.toml (faults). Open: ``sursig:cells:*``, ``sursig:proof:*`` and
+       ``sursig:next:family_check``.
    * - R10
      - A 20 % band hides a dropped 2kT/C term, and a swapped beta does not move f_u.
      - high
-     - Not built yet.
-     - Open: sursig:proof:*.
+     - The equations return the sampled term and the two OTA terms apart. The proof's bands
+       and faults come with the sizing.
+     - tests/test_equations.py (test_stage_noise_keeps_terms_apart) for the split. Open:
+       ``sursig:proof:*``.
    * - R11
      - Nine corners with sample_fft take 85 to 150 min on 2 cores.
      - high
@@ -95,12 +100,12 @@ that stands for it.
      - The gm/ID tables are 38 to 50 MB as float64.
      - medium
      - Not built yet.
-     - Open: sursig:tables:gmid.
+     - Open: ``sursig:tables:gmid``.
    * - R13
      - Threshold, offset and aperture leave 10 mV of the 200 mV redundancy.
      - medium
      - Not built yet.
-     - Open: mdac:spec:comparator_offset_high and mdac:spec:residue_range.
+     - Open: ``mdac:spec:comparator_offset_high`` and ``mdac:spec:residue_range``.
    * - S1
      - A settle bench with open outputs passes while the stage fails in a pipeline, because the
        next stage's load moves the second pole down.
@@ -108,33 +113,33 @@ that stands for it.
      - ota_ac loads each output with 2.7 pF, more than the next stage's 1.6 pF and the 0.8 pF of
        the feedback network. The settle, loop_gain and noise benches are to load each output
        with 1.6 pF.
-     - ota_ac. Open for the stage benches: mdac:spec:settling_error.
+     - ota_ac. Open for the stage benches: ``mdac:spec:settling_error``.
    * - S2
      - The residue range row at 0 mV leaves no room for comparator offset.
      - high
      - The project is to hold range_margin_mv at 120 mV or more at every corner beside the
        locked row.
-     - Open: mdac:spec:residue_range.
+     - Open: ``mdac:spec:residue_range``.
    * - B1
      - The OTA's second pole, read where the open-loop phase reaches -135 degrees, is 80 to
        137 MHz after extraction against the 155 MHz of the settling budget, and the crossover
        at beta = 0.45 is 63 to 99 MHz against 70 MHz. The phase margin there is 47 to 61
        degrees.
      - medium
-     - A second stage of 250 uA a side gives 110 to 187 MHz at the schematic level but takes
-       the OTA and bias to 0.88 mA of the 1.0 mA row. The trade goes to the sizing tool and
-       the settle bench.
-     - doc/corners.rst. Open: sursig:sizing:*.
+     - More current in the second stage raises the pole, but the OTA and bias already draw
+       0.78 mA of the 1.0 mA row, which must also feed the comparators and the CMFB. The trade
+       goes to the sizing tool and the settle bench.
+     - doc/corners.rst. Open: ``sursig:sizing:*``.
    * - B2
      - The fold nodes sit at 0.16 to 0.27 V over the corners, so the folding sinks run near
        the edge of saturation with gm ro of about 13 at tt_27, and the fold node keeps a
        quarter of the pair's current.
      - medium
      - The first-stage output sits at the driver's VGS, which leaves little room under it.
-       Raising the cascode bias starves the cascode at ff_85 (52 to 61 dB). The gain still has
-       13 dB of margin, and the sizing tool revisits the split.
+       A higher cascode bias lifts the fold nodes but starves the cascodes at the fast corners.
+       The gain still has 13 dB of margin, and the sizing tool revisits the split.
      - tests/test_ota_gain_hand.py holds the hand gain, with the fold-node current division,
-       within 3 dB of ota_ac. Open: sursig:sizing:*.
+       within 3 dB of ota_ac. Open: ``sursig:sizing:*``.
    * - B3
      - In the input pair's finger-level ABBA order, side A's drains take both end strips, so
        its drain area and perimeter differ from side B's (0.285 against 0.14 um2 in a 2 + 2

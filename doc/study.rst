@@ -133,3 +133,90 @@ corner. fT is drawn down to 1 MHz.
    :width: 100%
 
    pfet_01v8_lvt at ff, made by ``python -m sursig.views.study_plots``.
+
+2. Equations
+------------
+
+The stage is sized from the equations of "A 14-bit, 30 MS/s Pipeline ADC Model with 1.2 V
+Supply, >72 dB Dynamic Range, and >65 dB Peak SNDR in 45 nm CMOS" (sections 2.1 to 2.3 and
+3.2). Each is coded once under sursig/equations and tested in tests/test_equations.py.
+
+2.1 Convention
+~~~~~~~~~~~~~~
+
+Frequencies are in hertz and omega = 2 pi f. GBW means the open-loop unity-gain frequency f_u
+of the OTA in hertz. The closed loop settles with the time constant tau = 1/(2 pi beta f_u).
+The exponent of eq. 13 is 2 pi f T_clk/2, a settling window of half a clock period, so the f
+that eq. 13 returns is the closed-loop bandwidth, and the OTA must reach f_u = f/beta. The
+transconductance that drives the load C_Ltot is then Gm = 2 pi f_u C_Ltot. The test
+test_settling_over_half_a_period_returns_eps_d puts f_u, beta and the window back into
+exp(-t/tau) and gets eps_d again, while the same loop written with pi in place of 2 pi
+leaves the square root of eps_d, 45 times too much at 0.05 %.
+
+2.2 The equations
+~~~~~~~~~~~~~~~~~
+
+The table below lists each equation with its number in the report, its module and the figure
+that the tests compute from it.
+
+=========================================================  =========  ==========  =============================================
+Equation                                                   Report     Module      Figure or hand value, and its test
+=========================================================  =========  ==========  =============================================
+DR = 6.02 ENOB + 1.76 - 3                                  eq. 1      adc         70 dB gives 11.83 bits,
+                                                                                  test_enob_for_70_db_is_11_83_bits
+Stage 0 output noise G^2 NT1 (2 Vref/2^N)^2/12             eq. 4      adc         test_stage0_budget_eq4
+C_i = C_0/2^i                                              eq. 3      scaling     test_stage_capacitance_eq3
+C_Ltot,i = 2 Cf,i+1 + (1 - beta) Cf,i                      eq. 7      scaling     2.325 pF, test_load_capacitance_eq7
+2kT/Cf (1 + Cs/Cf) + 2 gamma N1 kT/(beta Cc)               eq. 5, 6   noise       1.105e-8, 1.473e-8 and 8.629e-9 V^2,
++ 2 (gamma N2 + 1) kT/C_Ltot                                                      test_sampled_output_noise_eq5,
+                                                                                  test_ota_output_noise_eq5,
+                                                                                  test_stage_noise_keeps_terms_apart
+Cf,0 from the second OTA stage's share NC2                 eq. 8      noise       10.69 pF, test_feedback_capacitance_eq8,
+                                                                                  test_eq8_follows_from_eq7_with_halved_next_stage
+A_req = 1/(beta eps_s)                                     eq. 12     settling    6000, test_required_gain_is_6000
+f = -ln(eps_d)/(pi T_clk)                                  eq. 13     settling    72.6 MHz,
+                                                                                  test_closed_loop_bandwidth_is_72_6_mhz
+G = (G_ideal - eps_c)(1 - (eps_s + eps_d))                 eq. 14     gain_error  test_stage_gain_eq14
+eps_c = 3 sqrt(2) sigma_cu                                 eq. 15     gain_error  7.28e-4 for 750 um2,
+                                                                                  test_capacitor_mismatch_eq15_for_750_um2
+=========================================================  =========  ==========  =============================================
+
+Each noise term is returned on its own, so that later checks compare the sampled and OTA
+parts separately. Eq. 8 is coded as printed. It divides by the whole output noise, where the
+report's text calls NC2 a share of the OTA noise.
+
+Two terms are added to the report, and each is stated as an addition in its module. The
+sampled noise includes the summing-node parasitic Cp, because the frozen charge has variance
+kT (Cs + Cf + Cp) on each side. Referred to the input it is 2kT (Cs + Cf + Cp)/(Cs + Cf)^2,
+which equals eq. 5's sampled term over the stage gain squared when Cp is zero. The capacitor
+mismatch of eq. 15 takes sigma_cu from the kit's mismatch coefficient for cap_mim_m3_1,
+sw_mm_cmim = 4.7e-3 over the square root of the capacitor's area in um2, rather than the
+report's 1 %, and test_mim_coefficient_matches_kit reads that coefficient from the kit. A
+1.5 pF capacitor of 750 um2 has sigma_cu = 0.017 %, so eps_c = 0.073 %. The Cp term is tested
+against a hand value in test_sampled_input_noise_with_parasitic (3.037e-9 V^2 at 300 K with
+Cs = Cf = 1.5 pF and Cp = 0.3 pF) and against eq. 5 at Cp = 0 in
+test_sampled_input_noise_without_parasitic_is_eq5_over_gain_squared.
+
+2.3 The report's Table 1 is 2 pi low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The report's eq. 11 gives the required transconductance as GBW C_Ltot/beta, without 2 pi, and
+its Table 1 follows it. The table below repeats stage 1 of Table 1 with the report's own
+inputs, eps_d = 0.05 % at 30 MS/s, beta = 1/3, Cf,0 = 2735 pF and Cf,1 = 1368 pF, so that
+C_Ltot = 2 Cf,1 + (1 - beta) Cf,0 = 4559 pF.
+
+=======================================  ============  ====================
+Quantity                                 Value         Source
+=======================================  ============  ====================
+Closed-loop bandwidth f, eq. 13          72.58 MHz     eq. 13
+Table 1's Gm, GBW C_Ltot/beta            992.8 mS      eq. 11 as printed
+Table 1's Gm as printed                  992.6 mS      the report
+OTA unity-gain frequency f_u = f/beta    217.7 MHz     the convention above
+Gm = 2 pi f_u C_Ltot                     6.238 S       the convention above
+=======================================  ============  ====================
+
+Table 1's 992.6 mS is reproduced only without 2 pi, and the transconductance that the
+convention gives is 2 pi times larger. The report's Table 1 is therefore 2 pi low in Gm and
+in the OTA current that eq. 10 draws from it, which matches the report's own remark in
+section 5.2 that its total current looks suspiciously low. The test test_table1_gm_lacks_2_pi
+computes every value of this table.
