@@ -25,7 +25,9 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ---- generated views ----
-netlist: $(NETLISTS) build/netlists/.built
+# make netlist refreshes the committed schematics; checks build fresh ones under build/ and
+# signoff compares the two, so a stale committed netlist fails the run.
+netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(PARAMS) $(SOURCES) | venv
 	$(SURSIG) netlist --params $(PARAMS) --out netlists
@@ -45,7 +47,7 @@ tables: | venv
 	$(SURSIG) tables
 
 # ---- the main job: the OTA through extraction and its bench at tt_27 ----
-design: netlist gds
+design: netlist build/netlists/.built gds
 	signoff run signoff/mdac.toml --only drc,lvs,pex
 	signoff sim signoff/mdac.toml ota_ac --corner tt_27
 
@@ -53,16 +55,16 @@ design: netlist gds
 check-guard: build/gds/ota.gds | venv
 	$(RUN) -m sursig.checks.guard build/gds/ota.gds --top ota --guarded ota_input_pair
 
-signoff: netlist gds
+signoff: build/netlists/.built gds
 	signoff run signoff/mdac.toml
 
-pvt: netlist gds
+pvt: build/netlists/.built gds
 	signoff run signoff/mdac_pvt.toml
 
 corners: pvt
 	$(RUN) -m sursig.views.corners build/signoff/mdac_pvt --out doc/corners.rst
 
-test: netlist gds
+test: build/netlists/.built gds
 	$(RUN) -m pytest -q
 	signoff run signoff/mdac.toml
 
