@@ -62,6 +62,12 @@ foreach swing 0 0.8 -0.8
     let failures = failures + 1
   end
 
+* the supply carries the OTA, its bias and the bias reference current
+  if $swing = 0
+    let supply = -vdd#branch*1000
+    echo "supply_ma = $&supply"
+  end
+
   ac dec 20 1 10g
   let gain = vdb(outp, outn)
   let phase = 180/pi*cph(v(outp) - v(outn))

@@ -127,23 +127,23 @@ that stands for it.
        degrees.
      - medium
      - More current in the second stage raises the pole, but the OTA and bias already draw
-       0.78 mA of the 1.0 mA row, which must also feed the comparators and the CMFB. The trade
+       0.77 to 0.79 mA of the 1.0 mA row (doc/corners.rst), which must also feed the
+       comparators and the CMFB. The trade
        goes to the sizing tool and the settle bench.
      - doc/corners.rst. Open: ``sursig:sizing:*``.
    * - B2
-     - The fold nodes sit at 0.16 to 0.27 V over the corners, so the folding sinks run near
-       the edge of saturation with gm ro of about 13 at tt_27, and the fold node keeps a
-       quarter of the pair's current.
+     - The fold nodes sit low, so the folding sinks run near the edge of saturation with gm ro
+       of 12.7 at tt_27, and only 74 % of the pair's current reaches the cascode.
      - medium
-     - The first-stage output sits at the driver's VGS, which leaves little room under it.
-       A higher cascode bias lifts the fold nodes but starves the cascodes at the fast corners.
+     - The first-stage output sits at the driver's VGS, which leaves little room under it. A
+       higher cascode bias lifts the fold nodes but starves the cascodes at the fast corners.
        The gain still has 13 dB of margin, and the sizing tool revisits the split.
-     - tests/test_ota_gain_hand.py holds the hand gain, with the fold-node current division,
-       within 3 dB of ota_ac. Open: ``sursig:sizing:*``.
+     - tests/test_ota_gain_hand.py::test_hand_gain_matches_ota_ac_within_3_db prints both
+       figures and holds the hand gain, with the fold-node current division, within 3 dB of
+       ota_ac (87.05 against 87.06 dB). Open: ``sursig:sizing:*``.
    * - B3
      - In the input pair's finger-level ABBA order, side A's drains take both end strips, so
-       its drain area and perimeter differ from side B's (0.285 against 0.14 um2 in a 2 + 2
-       pair).
+       its drain area and perimeter differ from side B's.
      - low
      - End dummies would even the two sides. They are not drawn yet.
      - No test holds it yet.

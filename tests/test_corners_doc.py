@@ -13,7 +13,7 @@ LIMITS = '[[corner]]\nname = "tt_27"\n[[corner]]\nname = "ff_85"\n'
 def log_text(gains, extra=""):
     lines = [f"dc_gain_db = {gain}" for gain in gains]
     lines += ["ugf_mhz = 140", "pm_deg = 26", "crossover_beta_mhz = 78", "pm_beta_deg = 51",
-              "second_pole_mhz = 93"]
+              "second_pole_mhz = 93", "supply_ma = 0.78"]
     return "\n".join(lines) + "\n" + extra
 
 

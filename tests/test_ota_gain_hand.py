@@ -28,7 +28,11 @@ def test_hand_gain_matches_ota_ac_within_3_db(tmp_path):
           for name in OTA_HALF}
     hand = ota_dc_gain_db(op)
     simulated = values(output, "dc_gain_db")[0]
-    print(f"hand {hand:.2f} dB, ota_ac {simulated:.2f} dB")
+    sink, casn, pair = op["sink_p"], op["casn_p"], op["pair_p"]
+    into_cascode = casn.gm + casn.gmbs + casn.gds
+    division = into_cascode / (pair.gds + sink.gds + into_cascode)
+    print(f"hand {hand:.2f} dB, ota_ac {simulated:.2f} dB, sink gm ro {sink.gm / sink.gds:.1f}, "
+          f"share of the pair's current reaching the cascode {division:.2f}")
     assert abs(hand - simulated) < 3.0
 
 

@@ -18,6 +18,7 @@ COLUMNS = [
     ("crossover_beta_mhz", "Crossover (MHz)",  "{:.0f}"),
     ("pm_beta_deg",        "PM at 0.45 (deg)", "{:.0f}"),
     ("second_pole_mhz",    "p2 (MHz)",         "{:.0f}"),
+    ("supply_ma",          "Supply (mA)",      "{:.3f}"),
 ]
 
 
@@ -97,7 +98,8 @@ def render(run: Path, limits: Path) -> str:
         "The table gives the differential gain with the outputs at the common mode and at +-0.4 V",
         "a side, the unity-gain frequency and its phase margin, and the crossover, phase margin and",
         "second pole of the loop at the planned feedback factor of 0.45. The second pole is read",
-        "where the open-loop phase reaches -135 degrees.",
+        "where the open-loop phase reaches -135 degrees. The supply current is that of the OTA and",
+        "its bias with the outputs at the common mode, the 10 uA bias reference included.",
         "",
     ]
     header = ["Corner"] + [title for _, title, _ in COLUMNS]
