@@ -9,7 +9,7 @@ SURSIG  := $(RUN) -m sursig.cli
 PARAMS  := specs/ota.toml
 CELLS   := ota bias
 
-NETLISTS := $(CELLS:%=netlists/%.spice)
+NETLISTS := $(CELLS:%=netlists/%.spice) netlists/network.spice
 GDS      := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(shell find sursig -name '*.py') pyproject.toml
 

@@ -5,7 +5,8 @@ Design-review findings
 --------
 
 This table holds the findings of the design review of the plan (R1 to R13), the cases of the
-second review of the plan (S1 and S2), and the findings made while building the cells (B1 onward).
+second review of the plan (S1 and S2), the findings of the first build's review (M and N
+rows, numbered as in that review), and the findings made while building the cells (B1 onward).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row whose part is not built yet names the open item in signoff/pending
 that stands for it.
@@ -42,7 +43,8 @@ that stands for it.
      - high
      - The OTA uses nfet L of 0.5 um or more and pfet L of 1 um in the gain and cascode roles
        (the input pair is at 0.35 um). ota_ac measures the gain at the common mode and at
-       +-0.4 V a side, and the least is 79.2 dB at ff_85 after extraction.
+       +-0.4 V a side, and the least is 77.4 dB at ff_85 after extraction with wire resistance
+       (signoff run signoff/mdac_pvt.toml, doc/corners.rst).
      - ota_ac through signoff/mdac.toml (row ota_dc_gain) and signoff/mdac_pvt.toml
        (doc/corners.rst). The settling split waits for the settle bench
        (``mdac:spec:settling_error``).
@@ -121,15 +123,14 @@ that stands for it.
        locked row.
      - Open: ``mdac:spec:residue_range``.
    * - B1
-     - The OTA's second pole, read where the open-loop phase reaches -135 degrees, is 80 to
-       137 MHz after extraction against the 155 MHz of the settling budget, and the crossover
-       at beta = 0.45 is 63 to 99 MHz against 70 MHz. The phase margin there is 47 to 61
-       degrees.
+     - The OTA's second pole, read where the open-loop phase reaches -135 degrees, is 74 to
+       123 MHz after extraction with wire resistance against the 155 MHz of the settling
+       budget, and the crossover at beta = 0.45 is 57 to 87 MHz against 70 MHz. The phase
+       margin there is 47 to 62 degrees (signoff run signoff/mdac_pvt.toml).
      - medium
      - More current in the second stage raises the pole, but the OTA and bias already draw
-       0.77 to 0.79 mA of the 1.0 mA row (doc/corners.rst), which must also feed the
-       comparators and the CMFB. The trade
-       goes to the sizing tool and the settle bench.
+       0.71 to 0.74 mA of the 1.0 mA row (doc/corners.rst), which must also feed the
+       comparators and the CMFB. The trade goes to the sizing tool and the settle bench.
      - doc/corners.rst. Open: ``sursig:sizing:*``.
    * - B2
      - The fold nodes sit low, so the folding sinks run near the edge of saturation with gm ro
@@ -145,5 +146,49 @@ that stands for it.
      - In the input pair's finger-level ABBA order, side A's drains take both end strips, so
        its drain area and perimeter differ from side B's.
      - low
-     - End dummies would even the two sides. They are not drawn yet.
-     - No test holds it yet.
+     - End dummies would even the two sides. They are not drawn yet. The generated netlist now
+       carries the difference (side A 2.163 um2 of drain a finger, side B 1.96 um2), so every
+       simulation of the schematic sees it as extraction does.
+     - tests/test_netlist_geometry.py (test_pair_sides_share_the_diffusion and
+       test_ota_geometry_matches_magic_extraction).
+   * - B4
+     - Extraction with wire resistance lowers the OTA and bias supply current from 0.780 mA on
+       the schematic to 0.725 mA at tt_27 (signoff sim signoff/mdac.toml ota_ac, with and
+       without --schematic), and the f_u from 150 to 127 MHz. Capacitance alone had left the
+       current at 0.780 mA. A drop in the wiring shifts a mirror's gate or source voltage, but
+       which wire is not found yet.
+     - medium
+     - Not fixed. The sizing tool sizes against the schematic, so the loss is a gap between its
+       predictions and the extracted stage that the layout must close.
+     - doc/corners.rst. Open: ``sursig:sizing:*``.
+   * - M4
+     - Extraction without wire resistance: the least OTA gain is 79.2 dB at ff_85 with
+       capacitance only and 77.4 dB with wire resistance.
+     - medium
+     - Every cell is extracted with parasitics = "rc", set once in [library] of
+       signoff/stage.toml, which both runs include. The spec check of the CI run took 51 s
+       with rc against about 7 s with capacitance only, and the whole CI run of signoff 66 s.
+     - signoff run signoff/mdac.toml (pex, spec: least gain 77.4 dB at ff_85) and
+       signoff/mdac_pvt.toml (doc/corners.rst, which names the extraction from the run's pex
+       items).
+   * - M7
+     - The generated schematics carry no ad, as, pd or ps, so the kit draws no diffusion
+       area, and schematic-level predictions are optimistic.
+     - high
+     - The generator writes each device's drain and source area and perimeter from the finger
+       plan that the layout draws, each strip shared equally by the fingers beside it and its
+       perimeter including the gate edges, as Magic reports them. The input pair's two sides
+       get their own values.
+     - tests/test_netlist_geometry.py::test_ota_geometry_matches_magic_extraction compares
+       every OTA device's drain and source area and perimeter, summed over its fingers, with
+       ``signoff extract`` of the drawn OTA, within 1 %. Hand values for one to four fingers
+       and the pair are held by the tests beside it. LVS passes with the new lines.
+   * - M9
+     - The kit scales an instance's mismatch by mult, not by m, so schematics written with m
+       alone overstate mismatch by sqrt(m).
+     - high
+     - The generator writes mult equal to m on every transistor.
+     - tests/test_netlist_geometry.py::test_multi_finger_spread_is_single_finger_over_root_m.
+       With 48 instances each at seed 7, the current spread of the generated 16-finger nfet
+       (W = 8 um, L = 1 um) is 0.464 % against 1.742 % for one finger, a ratio of 0.266
+       against 0.250, and the test allows 0.1875 to 0.3125.

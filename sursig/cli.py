@@ -8,6 +8,7 @@ from pathlib import Path
 
 from sursig import params
 from sursig.cells import bias as bias_cell
+from sursig.cells import network as network_cell
 from sursig.cells import ota as ota_cell
 
 GENERATOR = "sursig netlist"
@@ -15,9 +16,11 @@ GENERATOR = "sursig netlist"
 
 def netlist(args) -> int:
     ota, bias = params.load(args.params)
+    network = params.load_network(args.params)
     texts = {
-        "ota.spice":  ota_cell.netlist(ota, GENERATOR),
-        "bias.spice": bias_cell.netlist(bias, GENERATOR),
+        "ota.spice":     ota_cell.netlist(ota, GENERATOR),
+        "bias.spice":    bias_cell.netlist(bias, GENERATOR),
+        "network.spice": network_cell.netlist(network, GENERATOR),
     }
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

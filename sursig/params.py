@@ -6,6 +6,7 @@ from pathlib import Path
 
 from sursig.cells.bias import BiasParams
 from sursig.cells.devices import SizeError
+from sursig.cells.network import NetworkParams
 from sursig.cells.ota import OtaParams
 
 
@@ -13,14 +14,18 @@ class ParameterFileError(ValueError):
     pass
 
 
-def load(path: str | Path) -> tuple[OtaParams, BiasParams]:
-    path = Path(path)
+def read_table(path: Path) -> dict:
     if not path.is_file():
         raise ParameterFileError(f"{path}: parameter file not found")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ParameterFileError(f"{path}: not readable as TOML ({error})") from None
+
+
+def load(path: str | Path) -> tuple[OtaParams, BiasParams]:
+    path = Path(path)
+    table = read_table(path)
     for section in ("ota", "bias"):
         if not isinstance(table.get(section), dict):
             raise ParameterFileError(f"{path}: section [{section}] is missing")
@@ -33,3 +38,14 @@ def load(path: str | Path) -> tuple[OtaParams, BiasParams]:
     except SizeError as error:
         raise ParameterFileError(f"{path}: {error}") from None
     return ota, bias
+
+
+def load_network(path: str | Path) -> NetworkParams:
+    path = Path(path)
+    table = read_table(path)
+    if not isinstance(table.get("network"), dict):
+        raise ParameterFileError(f"{path}: section [network] is missing")
+    try:
+        return NetworkParams.from_dict(table["network"])
+    except SizeError as error:
+        raise ParameterFileError(f"{path}: {error}") from None

@@ -5,7 +5,10 @@ import json
 
 import pytest
 
-from sursig.views.corners import CornerError, corner_row, main, read_figures, worst
+from sursig.views.corners import CornerError, corner_row, extraction, main, read_figures, worst
+
+PEX_RC = [{"name": "bias", "text": "43.3 fF and 58 resistors of wiring in bias.spice"},
+          {"name": "ota", "text": "913.8 fF and 4401 resistors of wiring in ota.spice"}]
 
 LIMITS = '[[corner]]\nname = "tt_27"\n[[corner]]\nname = "ff_85"\n'
 
@@ -23,7 +26,7 @@ def make_run(tmp_path, logs):
         folder = run / "spec" / "ota_ac" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(text)
-    (run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"pex": {"items": PEX_RC}}}))
     (tmp_path / "limits.toml").write_text(LIMITS)
     return run
 
@@ -80,3 +83,23 @@ def read_figures_from(text):
         name, value = line.split(" = ")
         figures.setdefault(name, []).append(float(value))
     return figures
+
+
+def test_run_names_rc_extraction(tmp_path):
+    run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
+    out = tmp_path / "o.rst"
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(out)]) == 0
+    text = " ".join(out.read_text().split())
+    assert 'parasitics = "rc", which gave the bias 58 wiring resistors and the ota 4401' in text
+
+
+def test_extraction_kinds():
+    where = "report.json"
+    assert "capacitance only" in extraction({"checks": {"pex": {"items": [
+        {"name": "ota", "text": "913.8 fF of wiring in ota.spice"}]}}}, where)
+    with pytest.raises(CornerError, match="some cells"):
+        extraction({"checks": {"pex": {"items": [PEX_RC[0], {"name": "ota", "text": "9 fF of wiring"}]}}}, where)
+    with pytest.raises(CornerError, match="does not say"):
+        extraction({"checks": {"pex": {"items": [{"name": "ota", "text": "extracted"}]}}}, where)
+    with pytest.raises(CornerError, match="no pex items"):
+        extraction({"checks": {}}, where)

@@ -58,7 +58,7 @@ def test_sizes_at_the_limit_pass(tmp_path, case):
 def test_committed_netlists_are_the_generators(tmp_path):
     out = tmp_path / "out"
     assert cli.main(["netlist", "--params", str(ROOT / "specs" / "ota.toml"), "--out", str(out)]) == 0
-    for cell in ("ota", "bias"):
+    for cell in ("ota", "bias", "network"):
         assert (out / f"{cell}.spice").read_text() == (ROOT / "netlists" / f"{cell}.spice").read_text()
 
 

@@ -4,6 +4,7 @@
 from dataclasses import dataclass, fields
 
 from sursig.layout import rules
+from sursig.layout.mos import Diffusion, pair_diffusion, single_diffusion
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -14,6 +15,8 @@ NFET_MIN_L_UM   = rules.POLY_WIDTH
 PFET_MIN_W_UM   = rules.CHANNEL_WIDTH
 PFET_MIN_L_UM   = rules.PFET_LVT_LENGTH
 MIM_MIN_SIDE_UM = rules.CAPM_WIDTH
+
+DRAWN = ("alone", "pair_a", "pair_b")
 
 
 def is_number(value) -> bool:
@@ -35,11 +38,14 @@ class Mos:
     w_um:    float
     l_um:    float
     fingers: int = 1
+    drawn:   str = "alone"      # alone, or side a or b of a common-centroid pair
 
     def __post_init__(self):
         where = f"{self.name} ({self.kind})"
         if self.kind not in ("nfet", "pfet"):
             raise SizeError(f"{where}: kind must be nfet or pfet")
+        if self.drawn not in DRAWN:
+            raise SizeError(f"{where}: drawn must be one of {', '.join(DRAWN)}")
         if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
             raise SizeError(f"{where}: finger count {self.fingers} must be a whole number of at least 1")
         for label, value in (("w_um", self.w_um), ("l_um", self.l_um)):
@@ -65,9 +71,18 @@ class Mos:
     def total_w_um(self) -> float:
         return self.w_um * self.fingers
 
+    @property
+    def diffusion(self) -> Diffusion:
+        if self.drawn == "alone":
+            return single_diffusion(self.w_um, self.fingers)
+        return pair_diffusion(self.w_um, self.fingers)[self.drawn[-1].upper()]
+
+    # The kit scales an instance's mismatch by mult, not by m, so both carry the finger count.
     def spice(self) -> str:
+        geometry = self.diffusion
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
-                f"W={self.finger_w_um:g} L={self.l_um:g} nf=1 m={self.fingers}")
+                f"W={self.finger_w_um:g} L={self.l_um:g} nf=1 ad={geometry.ad_um2:g} as={geometry.as_um2:g} "
+                f"pd={geometry.pd_um:g} ps={geometry.ps_um:g} m={self.fingers} mult={self.fingers}")
 
 
 @dataclass(frozen=True)
@@ -131,7 +146,7 @@ def read_params(cls, cell: str, table: dict):
     return cls(**values)
 
 
-def mos(name: str, kind: str, size: Device, drain: str, gate: str, source: str) -> Mos:
+def mos(name: str, kind: str, size: Device, drain: str, gate: str, source: str, drawn: str = "alone") -> Mos:
     """A transistor whose body is the supply of its kind."""
     body = "vss" if kind == "nfet" else "vdd"
-    return Mos(name, kind, drain, gate, source, body, size.w_um, size.l_um, size.fingers)
+    return Mos(name, kind, drain, gate, source, body, size.w_um, size.l_um, size.fingers, drawn)

@@ -32,8 +32,8 @@ class OtaParams:
 def devices(p: OtaParams) -> list:
     return [
         mos("tail",   "pfet", p.tail,      "tail", "vbp",  "vdd"),
-        mos("pair_p", "pfet", p.pair,      "fold_p", "inp", "tail"),
-        mos("pair_n", "pfet", p.pair,      "fold_n", "inn", "tail"),
+        mos("pair_p", "pfet", p.pair,      "fold_p", "inp", "tail", drawn="pair_a"),
+        mos("pair_n", "pfet", p.pair,      "fold_n", "inn", "tail", drawn="pair_b"),
         mos("sink_p", "nfet", p.sink,      "fold_p", "vbn", "vss"),
         mos("sink_n", "nfet", p.sink,      "fold_n", "vbn", "vss"),
         mos("casn_p", "nfet", p.cascode_n, "first_p", "vbnc", "fold_p"),

@@ -150,6 +150,59 @@ def row_spans(plan: Plan, rows: list, upward: bool, shared: bool) -> dict:
 
 
 # ================================================================================================
+# Diffusion geometry
+# ================================================================================================
+
+@dataclass(frozen=True)
+class Diffusion:
+    """Drain and source area and perimeter of one finger, averaged over a device's fingers.
+
+    Each strip goes to the fingers beside it in equal shares, and its perimeter includes the
+    gate edges, as Magic's extraction reports them for the kit's models (permod = 1).
+    """
+
+    ad_um2: float
+    as_um2: float
+    pd_um:  float
+    ps_um:  float
+
+
+def strip_length(strip: int, fingers: int) -> float:
+    return END_LENGTH if strip in (0, fingers) else STRIP_GAP
+
+
+def diffusion_shares(w_um: float, sides: str, drains: set) -> dict:
+    """Per-finger drain and source geometry of each side of one diffusion.
+
+    sides names the side of each finger from the left; drains holds the strip indices that are
+    drains, and every other strip is a source.
+    """
+    fingers = len(sides)
+    totals  = {side: {"ad_um2": 0.0, "as_um2": 0.0, "pd_um": 0.0, "ps_um": 0.0} for side in set(sides)}
+    for strip in range(fingers + 1):
+        length     = strip_length(strip, fingers)
+        neighbours = [finger for finger in (strip - 1, strip) if 0 <= finger < fingers]
+        area, perimeter = length * w_um / len(neighbours), 2 * (length + w_um) / len(neighbours)
+        terminal   = "d" if strip in drains else "s"
+        for finger in neighbours:
+            totals[sides[finger]][f"a{terminal}_um2"] += area
+            totals[sides[finger]][f"p{terminal}_um"]  += perimeter
+    return {side: Diffusion(**{key: round(value / sides.count(side), 6) for key, value in values.items()})
+            for side, values in totals.items()}
+
+
+def single_diffusion(w_um: float, fingers: int) -> Diffusion:
+    """draw_mos: drains on the odd strips."""
+    return diffusion_shares(w_um, "A" * fingers, {strip for strip in range(fingers + 1) if strip % 2})["A"]
+
+
+def pair_diffusion(w_um: float, fingers_per_side: int) -> dict:
+    """draw_pair: drains on the even strips, sides A and B in ABBA order."""
+    order = pair_order(fingers_per_side)
+    return diffusion_shares(w_um, order, {strip for strip in range(len(order) + 1) if strip % 2 == 0})
+
+
+# ================================================================================================
 # Drawing
 # ================================================================================================
 

@@ -5,10 +5,13 @@ import argparse
 import json
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)\s*$")
+FIGURE    = re.compile(r"^([a-z_]+) = (\S+)\s*$")
+RESISTORS = re.compile(r"\b(\d+) resistors of wiring\b")
+WIRING    = re.compile(r"\bfF of wiring\b")
 
 COLUMNS = [
     ("dc_gain_db",         "Gain at 0 V",      "{:.1f}"),
@@ -58,6 +61,32 @@ def corner_row(figures: dict, where: str) -> list[float]:
     return row
 
 
+def extraction(report: dict, where: Path) -> str:
+    """How the run's pex check extracted the cells, from its items."""
+    pex = report.get("checks", {}).get("pex") if isinstance(report.get("checks"), dict) else None
+    items = pex.get("items") if isinstance(pex, dict) else None
+    if not items:
+        raise CornerError(f"{where}: the run has no pex items")
+    counts = {}
+    for item in items:
+        name, text = item.get("name", "?"), item.get("text", "")
+        match = RESISTORS.search(text)
+        if match:
+            counts[name] = int(match.group(1))
+        elif WIRING.search(text):
+            counts[name] = 0
+        else:
+            raise CornerError(f"{where}: pex item {name} does not say what was extracted: {text!r}")
+    if all(counts.values()):
+        parts = [f"the {name} {count}" for name, count in counts.items()]
+        parts[0] += " wiring resistors"
+        return (f"with wire resistance and capacitance (parasitics = \"rc\", which gave "
+                f"{' and '.join(parts)})")
+    if not any(counts.values()):
+        return "with wiring capacitance only"
+    raise CornerError(f"{where}: some cells were extracted with wire resistance and some without")
+
+
 def worst(rows: dict, column: int) -> tuple[str, float]:
     """The corner with the least value in a column."""
     corner = min(rows, key=lambda name: rows[name][column])
@@ -68,9 +97,11 @@ def render(run: Path, limits: Path) -> str:
     report = run / "report.json"
     if not report.is_file():
         raise CornerError(f"{report}: the run's report is missing")
-    verdict = json.loads(report.read_text()).get("verdict")
+    content = json.loads(report.read_text())
+    verdict = content.get("verdict")
     if not verdict:
         raise CornerError(f"{report}: no verdict")
+    extracted = extraction(content, report)
     corners = [corner["name"] for corner in tomllib.loads(limits.read_text()).get("corner", [])]
     if not corners:
         raise CornerError(f"{limits}: no corners")
@@ -87,10 +118,12 @@ def render(run: Path, limits: Path) -> str:
         "1. Run",
         "------",
         "",
-        "The figures below come from the ota_ac bench in the run ``signoff run signoff/mdac_pvt.toml``,",
-        "on the extracted netlists of the ota and bias cells, at the eleven corners of",
-        "signoff/mdac_pvt.limits.toml. The run's verdict line was ``SIGNOFF " + verdict + "``, which covers",
-        "every row of the stage, most of which are open until their cells are built.",
+        *textwrap.wrap(
+            "The figures below come from the ota_ac bench in the run ``signoff run "
+            f"signoff/mdac_pvt.toml``, on the netlists of the ota and bias cells extracted {extracted}, "
+            "at the eleven corners of signoff/mdac_pvt.limits.toml. The run's verdict line was "
+            f"``SIGNOFF {verdict}``, which covers every row of the stage, most of which are open until "
+            "their cells are built.", width=96, break_on_hyphens=False),
         "",
         "2. Open-loop figures",
         "--------------------",

@@ -26,3 +26,17 @@ diode_p       = { w_um = 8.0 , l_um = 1.0,  fingers = 1 }
 mirror_p      = { w_um = 8.0 , l_um = 1.0,  fingers = 1 }
 cascode_n     = { w_um = 1.0 , l_um = 2.0,  fingers = 1 }
 cascode_p     = { w_um = 2.0 , l_um = 2.0,  fingers = 1 }
+
+[network]
+mim_side_um   = 12.1
+cs_units      = 5
+cf_units      = 5
+cp_pf         = 0.1
+cload_pf      = 1.6
+csense_pf     = 0.1
+flip_n        = { w_um = 10.0, l_um = 0.15, fingers = 2 }
+flip_p        = { w_um = 10.0, l_um = 0.35, fingers = 4 }
+sample_n      = { w_um = 10.0, l_um = 0.15, fingers = 4 }
+top_n         = { w_um = 5.0 , l_um = 0.15, fingers = 2 }
+decision_ns   = 0.5
+input_cm_v    = 0.5

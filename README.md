@@ -7,8 +7,8 @@ bootstrapped NMOS input switch, on nfet_01v8_lvt, pfet_01v8_lvt and cap_mim_m3_1
 converts at 20 MS/s with a full scale of 1.6 Vpp differential.
 
 The OTA and its bias are built through the whole flow: a typed generator writes their netlists
-and layouts, and `signoff` checks DRC, LVS, extraction and the OTA's open-loop gain after
-extraction. The other cells, benches and views are listed as open items in signoff/pending.
+and layouts, and `signoff` checks DRC, LVS, extraction with wire resistance and capacitance, and
+the OTA's open-loop gain after extraction. The other cells, benches and views are listed as open items in signoff/pending.
 
 ## 1. Commands
 
