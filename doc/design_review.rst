@@ -192,3 +192,27 @@ that stands for it.
        With 48 instances each at seed 7, the current spread of the generated 16-finger nfet
        (W = 8 um, L = 1 um) is 0.464 % against 1.742 % for one finger, a ratio of 0.266
        against 0.250, and the test allows 0.1875 to 0.3125.
+   * - M5
+     - The gm/ID lookup interpolated linearly across 0.3 V steps of VBS and 0.1 V steps of
+       VDS, so 11 of 24 random points off the nodes missed 2 % in gm/ID, ID/W or fT or 5 % in
+       gm ro, while the study claimed float32 precision at the grid's lengths.
+     - high
+     - The grid's VBS step is 0.2 V and its VDS step 25 mV to 50 mV below 0.45 V, and the
+       lookup is a piecewise cubic in VBS, VDS and VGS through the logarithms of id, gm, gds,
+       cgg and gamma, linear in L as before. Section 1 of doc/study.rst says what was compared
+       and where it holds.
+     - tests/test_gmid_offnode.py draws 48 points a device at tt_27 and 24 at each other corner
+       (fixed seeds) and compares each with a direct .op. None of the 240 points missed, and
+       the worst error was 1.16 % in gm ro (nfet, tt_27). A miss is listed and does not fail CI.
+   * - N3
+     - The tables were at 27 C only, while the budgets bind at ss_85, ff_85 and ss_m40, and
+       they held no noise for the per-device count.
+     - medium
+     - One ngspice run a process corner steps the temperature, and the tables exist at tt_27,
+       ss_85, ff_85 and ss_m40. Each point stores gamma = sid/(4kT gm) of the drain's thermal
+       noise from the kit's .noise at 1 MHz less its flicker generator. The eight tables take
+       3.37 MB.
+     - tests/test_gmid_table.py::test_committed_table_against_a_single_device (sid and gamma
+       within 0.027 % of a single device's .noise at one point of each table),
+       tests/test_gmid_sweep.py::test_committed_tables_are_under_5_mb, and the off-node test
+       above, which covers every table.

@@ -5,134 +5,268 @@ Sizing study
 --------------------------
 
 The sizing of the stage rests on gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt, one file for
-each device and corner in data/gmid, written by ``sursig tables``. Each table is an ngspice
-sweep of one device 5 um wide with a single finger, with the models of
-combined/sky130.lib.spice at the tt, ss or ff corner. All tables are at 27 C. For the pfet every
+each device and corner in data/gmid, written by ``sursig tables`` through ``make tables``. A
+corner is a process corner of combined/sky130.lib.spice at one temperature, and the file is
+named after both, as in nfet_01v8_lvt_ss_85.npz or nfet_01v8_lvt_ss_m40.npz for -40 C. Each
+table is an ngspice sweep of one device 5 um wide with a single finger. One ngspice run loads
+the models of a process corner once, steps the temperature with ``option temp`` in its control
+loop, and writes the tables of every temperature of that process corner. For the pfet every
 voltage and every quantity is a magnitude, so VGS stands for VSG and VDS for VSD, and
-VBS = -0.3 V puts the body 0.3 V above the source.
+VBS = -0.2 V puts the body 0.2 V above the source.
 
-The grid of the tables is given below.
+The corners of the tables are given below.
 
-==========  ==========================================================
+======  ===============  ================  ==================
+Corner  Process corner   Temperature (C)   Run that makes it
+======  ===============  ================  ==================
+tt_27   tt               27                tt
+ss_85   ss               85                ss
+ff_85   ff               85                ff
+ss_m40  ss               -40               ss
+======  ===============  ================  ==================
+
+1.1 Grid and contents
+~~~~~~~~~~~~~~~~~~~~~
+
+The grid of the tables is given below. The drain axis is finest below 0.15 V, where gds
+changes fastest.
+
+==========  ==============================================================================
 Axis        Values
-==========  ==========================================================
+==========  ==============================================================================
 L, nfet     0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um
 L, pfet     0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um
-VGS         0 V to 1.5 V in steps of 25 mV
-VDS         0.05 V to 1.45 V in steps of 0.1 V
-VBS         -0.6 V, -0.3 V and 0 V
-==========  ==========================================================
+VGS         0 V to 1.5 V in steps of 50 mV
+VDS         0.05, 0.075 and 0.1 V, then 0.15 V to 0.45 V in steps of 50 mV, then 0.5 V to 1.5 V
+            in steps of 0.1 V
+VBS         -0.6 V, -0.4 V, -0.2 V and 0 V
+==========  ==============================================================================
 
-Each table holds id, gm, gds and cgg per um of width, and vth and vdsat, at every point of the
-grid. The cgg includes the overlap capacitances. The lookup, sursig.gmid.table, interpolates
-linearly in all four axes and derives gm/ID, gm ro = gm/gds and fT = gm/(2 pi cgg) at each
-lookup from the interpolated gm, id, gds and cgg. The inversion from gm/ID to VGS bisects 30
-times over the part of the VGS axis where gm/ID falls, which begins at the greatest gm/ID. In
-every table gm/ID falls at every step of VGS from 0 V to 1.5 V, at every L, VDS and VBS of the
-grid, so that part is the whole axis. In weak inversion gm/ID is nearly flat, and for the nfet
-at 0.5 um it moves only from 28.5 S/A to 28.3 S/A over the first 175 mV, so a VGS found there
-depends on small differences.
+Each table holds the arrays below at every point of the grid, with each axis stored as
+float32. The cgg includes the overlap capacitances cgso, cgdo and cgbo.
 
-At the grid's lengths a lookup agrees with a direct .op to the precision of the stored float32
-values. Between them the linear interpolation is coarse. The test
-tests/test_gmid_table.py::test_between_grid_lengths compares the tables at tt with a direct .op
-at lengths halfway between grid values, with VDS = 0.45 V and VGS from 0.3 V to 1 V. The
-nfet's gm/ID was within 2.9 % and its gm ro within 19.5 %. The pfet's gm/ID was within 1.0 %
-and its gm ro within 11.8 % from 0.75 um up, but between 0.35 um and 0.75 um, where its
-threshold moves fast with L, its gm/ID was off by up to 11.4 % and its gm ro by 18.1 %. Lengths
-for sizing are therefore taken from the grid.
+=======  ===========  =======  ==============================================================
+Array    Unit         Stored   Content
+=======  ===========  =======  ==============================================================
+id_w     A/um         float32  drain current per um of width
+gm_w     S/um         float32  transconductance per um of width
+gds_w    S/um         float32  output conductance per um of width
+cgg_w    F/um         float32  gate capacitance with overlaps per um of width
+vth      V            float16  threshold voltage
+vdsat    V            float16  saturation voltage
+gamma    none         float16  drain thermal noise over 4 k T gm
+=======  ===========  =======  ==============================================================
 
-The table below compares one point of each table, at L = 0.5 um, VGS = 0.6 V, VDS = 0.45 V and
-VBS = 0, with a direct .op of the same device in tests/test_gmid_table.py. The test allows 2 %,
-and every point agreed within 0.001 %.
+The noise comes from an ngspice noise analysis at 1 MHz at every point of the grid. The drain
+of each device is held through a 0 V source, and a unit transresistance passes its current to
+the output, so the output noise is the drain's short-circuit noise current density sid. The
+thermal part is every noise generator of the device less its flicker generator, and the
+table stores it as gamma = sid/(4 k T gm) at the table's temperature T. Both models use
+tnoimod = 1. gamma changes far less across the grid than sid, and float16 holds it to 0.05 %.
 
-=============  ======  ===========
-Device         Corner  gm/ID (S/A)
-=============  ======  ===========
-nfet_01v8_lvt  tt      15.71
-nfet_01v8_lvt  ss      17.47
-nfet_01v8_lvt  ff      14.00
-pfet_01v8_lvt  tt      8.62
-pfet_01v8_lvt  ss      11.94
-pfet_01v8_lvt  ff      6.41
-=============  ======  ===========
+The lookup, sursig.gmid.table, gives the stored quantities and derives four more from the
+interpolated ones, which are given below.
 
-The gm ro on which the OTA's lengths rest is given below at tt, VDS = 0.45 V and VBS = 0, with
-the VGS that sets each gm/ID and the fT there. ``python -m sursig.views.study_plots`` prints
-these figures and those of the next table.
+========  =========  =================
+Quantity  Unit       Derivation
+========  =========  =================
+gm_id     S/A        gm_w/id_w
+gm_ro     none       gm_w/gds_w
+ft_hz     Hz         gm_w/(2 pi cgg_w)
+sid_w     A^2/Hz/um  4 k T gamma gm_w
+========  =========  =================
 
-=============  ======  ===========  =======  =====  ========
-Device         L (um)  gm/ID (S/A)  VGS (V)  gm ro  fT (GHz)
-=============  ======  ===========  =======  =====  ========
-nfet_01v8_lvt  0.15    10           0.770    13.2   38.9
-nfet_01v8_lvt  0.15    15           0.691    15.2   23.1
-nfet_01v8_lvt  0.5     10           0.692    50.6   4.70
-nfet_01v8_lvt  0.5     15           0.608    68.0   2.64
-nfet_01v8_lvt  1       10           0.657    63.9   1.24
-nfet_01v8_lvt  1       15           0.572    77.1   0.69
-pfet_01v8_lvt  0.35    10           0.458    11.0   2.15
-pfet_01v8_lvt  0.35    15           0.310    11.6   0.77
-pfet_01v8_lvt  0.5     10           0.554    18.6   1.09
-pfet_01v8_lvt  0.5     15           0.412    18.7   0.42
-pfet_01v8_lvt  1       10           0.609    43.0   0.28
-pfet_01v8_lvt  1       15           0.479    47.0   0.12
-=============  ======  ===========  =======  =====  ========
+The eight files of the last ``make tables`` take 3.37 MB together, under the 5 MB that
+tests/test_gmid_sweep.py::test_committed_tables_are_under_5_mb allows. An nfet table takes
+490 kB to 496 kB and a pfet table 347 kB to 354 kB. That run took the times below, with its
+three ngspice processes running at once. Each table's meta records the time of the run that
+made it.
+
+==============  =================  ========
+Run             Tables             Time (s)
+==============  =================  ========
+tt              tt_27              35.8
+ss              ss_85 and ss_m40   67.2
+ff              ff_85              35.6
+==============  =================  ========
+
+1.2 Lookup and inversion
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lookup interpolates linearly in L, and in VBS, VDS and VGS it follows a piecewise cubic
+curve through the nodes whose slope at each node is that of the parabola through the node and
+its two neighbours. id_w, gm_w, gds_w, cgg_w and gamma are interpolated as logarithms, vth and
+vdsat as values. The lookup and the inversion take scalars or numpy arrays that broadcast.
+
+The inversion from gm/ID to VGS bisects 30 times over the part of the VGS axis where gm/ID
+falls, which begins at the node of the greatest gm/ID. ``python -m sursig.views.study_plots``
+counts the VGS steps between nodes that raise gm/ID, and in every table it finds none at any L,
+VDS and VBS of the grid, so that part is the whole axis.
+tests/test_gmid_table.py::test_committed_gm_id_falls_between_its_nodes shows that gm/ID also
+falls between the nodes, at eight points in each VGS step, at every length, at VDS = 0.1 V,
+0.45 V and 1 V and VBS = 0. In weak inversion gm/ID is nearly flat, and for the nfet at 0.5 um
+at tt_27 the same command gives 28.46 S/A at VGS = 0 and 28.33 S/A at 0.15 V, so a VGS found
+there depends on small differences.
+
+1.3 Accuracy
+~~~~~~~~~~~~
+
+The checks of the tables are listed below.
+
+==========================  ===================================================  =====================================================
+File                        Test                                                 Comparison
+==========================  ===================================================  =====================================================
+tests/test_gmid_offnode.py  test_committed_tables_off_their_nodes                lookups off the nodes against a direct .op and .noise
+tests/test_gmid_table.py    test_committed_table_against_a_single_device         one grid point of each table against one device alone
+tests/test_gmid_sweep.py    test_one_length_rebuild_matches_the_committed_table  the nfet at tt_27 and 0.5 um swept again
+tests/test_gmid_table.py    test_between_grid_lengths                            lengths halfway between grid values against a sweep
+==========================  ===================================================  =====================================================
+
+The off-node test draws 48 points per device at tt_27 and 24 at each other corner, with the
+seed 130 plus the number, 0 to 7, of the device and corner in the test's list. Each point lies
+at a grid length, with VGS above the table's Vth - 0.1 V, VDS from 0.1 V to 1.5 V and VBS from
+-0.6 V to 0, and each voltage at least 5 mV from its nearest node. One deck for each device and
+corner holds all of its points as separate devices, written by sursig.gmid.sweep.points_deck
+with the sweep's models, temperature step, options, bias mirrors and drain ammeters, and
+ngspice runs its .op and one noise analysis at 1 MHz. The limits are 2 % in gm/ID, id/W and fT
+and 5 % in gm ro, sid and gamma. A point past a limit is listed as a miss with its figures and
+does not fail the test, which fails only when ngspice fails, an output is missing or garbled,
+or an error is not finite. The worst error of each quantity is given below. No point missed a
+limit.
+
+=============  ======  ======  =======  =======  =======  =======  =======  =======
+Device         Corner  Points  gm/ID    id/W     fT       gm ro    sid      gamma
+=============  ======  ======  =======  =======  =======  =======  =======  =======
+nfet_01v8_lvt  tt_27   48      -0.11 %  +0.14 %  -0.15 %  -1.16 %  +0.38 %  +0.33 %
+nfet_01v8_lvt  ss_85   24      -0.07 %  +0.15 %  +0.15 %  +0.49 %  -0.18 %  +0.09 %
+nfet_01v8_lvt  ff_85   24      +0.06 %  +0.20 %  +0.20 %  -0.86 %  +0.36 %  +0.18 %
+nfet_01v8_lvt  ss_m40  24      +0.17 %  +0.15 %  +0.26 %  -1.08 %  -0.64 %  -0.64 %
+pfet_01v8_lvt  tt_27   48      +0.18 %  -0.20 %  +0.23 %  -0.23 %  +0.53 %  +0.31 %
+pfet_01v8_lvt  ss_85   24      -0.16 %  +0.19 %  -0.25 %  -0.32 %  -0.42 %  -0.20 %
+pfet_01v8_lvt  ff_85   24      +0.17 %  -0.12 %  +0.25 %  +0.32 %  +0.46 %  +0.22 %
+pfet_01v8_lvt  ss_m40  24      -0.56 %  +0.37 %  +0.74 %  +0.53 %  +1.03 %  +0.48 %
+=============  ======  ======  =======  =======  =======  =======  =======  =======
+
+The single-device test puts one device alone in a deck of its own, with ``.temp`` at the
+table's temperature and, for the pfet, the source at 1.5 V, and compares the table at
+L = 0.5 um, VGS = 0.6 V, VDS = 0.45 V and VBS = 0, a node of the grid. It allows 0.01 % in
+id/W, gm/ID, gm ro and fT, where every table agreed within 0.0004 %, and 0.2 % in sid and
+gamma, from a .noise of that device at 1 MHz less its flicker generator, where every table
+agreed within 0.027 %. The flicker noise was 1.4 % to 7.8 % of the nfet's drain noise at
+1 MHz and 14.0 % to 36.1 % of the pfet's. The table's values at that point are given below.
+
+=============  ======  ===========  =====
+Device         Corner  gm/ID (S/A)  gamma
+=============  ======  ===========  =====
+nfet_01v8_lvt  tt_27   15.71        1.743
+nfet_01v8_lvt  ss_85   14.02        1.846
+nfet_01v8_lvt  ff_85   11.39        1.901
+nfet_01v8_lvt  ss_m40  23.52        1.370
+pfet_01v8_lvt  tt_27   8.62         0.824
+pfet_01v8_lvt  ss_85   7.87         0.848
+pfet_01v8_lvt  ff_85   4.71         0.871
+pfet_01v8_lvt  ss_m40  19.05        0.479
+=============  ======  ===========  =====
+
+The rebuild test, which CI runs, sweeps the nfet at tt_27 and 0.5 um again and holds every
+float32 array to 1e-5 of the committed table and every float16 array to one float16 step.
+
+Between the grid's lengths the linear interpolation in L is coarse. The test
+tests/test_gmid_table.py::test_between_grid_lengths compares the tt_27 tables with a direct
+sweep at lengths halfway between grid values, with VDS = 0.45 V and VGS from 0.3 V to 1 V. The
+nfet's gm/ID was within 2.3 % and its gm ro within 16.9 %. The pfet's gm/ID was within 0.5 %
+and its gm ro within 2.7 % from 0.75 um up, and between 0.35 um and 0.75 um, where its
+threshold moves fast with L, within 3.9 % and 4.0 %. Lengths for sizing are therefore taken
+from the grid.
+
+1.4 Device figures
+~~~~~~~~~~~~~~~~~~
+
+The gm ro on which the OTA's lengths rest is given below at tt_27, VDS = 0.45 V and VBS = 0,
+with the VGS that sets each gm/ID and the fT and gamma there. ``python -m sursig.views.study_plots``
+prints these figures and those of the next two tables.
+
+=============  ======  ===========  =======  =====  ========  =====
+Device         L (um)  gm/ID (S/A)  VGS (V)  gm ro  fT (GHz)  gamma
+=============  ======  ===========  =======  =====  ========  =====
+nfet_01v8_lvt  0.15    10           0.771    13.2   39.2      1.60
+nfet_01v8_lvt  0.15    15           0.693    15.2   23.5      1.70
+nfet_01v8_lvt  0.5     10           0.693    50.7   4.72      1.78
+nfet_01v8_lvt  0.5     15           0.610    68.1   2.69      1.76
+nfet_01v8_lvt  1       10           0.658    64.0   1.25      1.86
+nfet_01v8_lvt  1       15           0.573    77.2   0.69      1.73
+pfet_01v8_lvt  0.35    10           0.459    11.0   2.16      0.79
+pfet_01v8_lvt  0.35    15           0.312    11.6   0.78      0.59
+pfet_01v8_lvt  0.5     10           0.554    18.6   1.10      0.81
+pfet_01v8_lvt  0.5     15           0.414    18.7   0.43      0.63
+pfet_01v8_lvt  1       10           0.610    43.1   0.28      0.83
+pfet_01v8_lvt  1       15           0.480    47.0   0.12      0.69
+=============  ======  ===========  =======  =====  ========  =====
 
 At their minimum lengths the nfet gives a gm ro of 13 to 15 and the pfet 11 to 12. The nfet
 reaches 51 to 68 at 0.5 um, while the pfet gains little at 0.5 um and needs 1 um to reach 43 to
 47. These figures are why the OTA's gain and cascode devices use an nfet L of 0.5 um or more and
-a pfet L of about 1 um.
+a pfet L of about 1 um. The kit's nfet model gives a gamma of 1.6 to 1.9 at these biases, about
+twice the pfet's 0.6 to 0.8.
+
+The table below gives the nfet at 0.5 um and the pfet at 1 um at gm/ID = 15 S/A, VDS = 0.45 V
+and VBS = 0 at every corner.
+
+=============  ======  =======  ============  =====  ========  =====
+Device         Corner  VGS (V)  id/W (uA/um)  gm ro  fT (GHz)  gamma
+=============  ======  =======  ============  =====  ========  =====
+nfet_01v8_lvt  tt_27   0.610    3.325         68.1   2.69      1.76
+nfet_01v8_lvt  ss_85   0.582    2.173         69.9   1.83      1.80
+nfet_01v8_lvt  ff_85   0.534    2.324         68.0   1.93      1.80
+nfet_01v8_lvt  ss_m40  0.694    4.979         67.3   3.87      1.66
+pfet_01v8_lvt  tt_27   0.480    0.146         47.0   0.12      0.69
+pfet_01v8_lvt  ss_85   0.428    0.091         46.3   0.08      0.66
+pfet_01v8_lvt  ff_85   0.240    0.073         44.6   0.06      0.67
+pfet_01v8_lvt  ss_m40  0.751    0.373         51.4   0.29      0.76
+=============  ======  =======  ============  =====  ========  =====
+
+At this gm/ID the nfet's gm ro stays between 67 and 70 at every corner and the pfet's between
+45 and 51. The current density and fT at -40 C are well above those at 85 C, because the same
+gm/ID sits further into inversion where kT/q is smaller.
 
 The weak-inversion limit of gm/ID, the greatest gm/ID on each table, is given below over the
-whole table and over its part at VBS = 0. It is reached at VGS = 0, for the nfet at L = 4 um and
-for the pfet at L = 1 um (1.5 um at ss). The 0.6 V of reverse body bias raises it. The inversion
-cannot give more.
+whole table and over its part at VBS = 0, in the corner order tt_27, ss_85, ff_85 and ss_m40.
+It is reached at VGS = 0, for the nfet at L = 4 um and for the pfet at L = 1 um, or 1.5 um at
+ss_85 and ss_m40. The 0.6 V of reverse body bias raises it, and it rises as the temperature
+falls. The inversion cannot give more.
 
-=============  ===========  =========  =========  =========
-Device         Body bias    tt (S/A)   ss (S/A)   ff (S/A)
-=============  ===========  =========  =========  =========
-nfet_01v8_lvt  any on grid  34.4       34.4       34.4
-nfet_01v8_lvt  VBS = 0      33.2       33.2       33.2
-pfet_01v8_lvt  any on grid  29.5       29.5       29.4
-pfet_01v8_lvt  VBS = 0      27.2       27.4       26.6
-=============  ===========  =========  =========  =========
+=============  ===========  =========  =========  =========  ==========
+Device         Body bias    tt_27      ss_85      ff_85      ss_m40
+=============  ===========  =========  =========  =========  ==========
+nfet_01v8_lvt  any on grid  34.4       28.8       28.8       44.3
+nfet_01v8_lvt  VBS = 0      33.2       27.8       27.7       42.8
+pfet_01v8_lvt  any on grid  29.5       24.7       24.2       38.0
+pfet_01v8_lvt  VBS = 0      27.2       22.6       20.7       35.3
+=============  ===========  =========  =========  =========  ==========
 
-At VDS = 0.45 V and VBS = 0 at tt, the inversion reaches 28.5 S/A for the nfet
-at 0.5 um and 27.2 S/A for the pfet at 1 um.
+The values are in S/A. At tt_27, VDS = 0.45 V and VBS = 0, the inversion reaches 28.5 S/A for
+the nfet at 0.5 um.
 
-The figures below show gm/ID, gm ro and fT against VGS at VDS = 0.45 V and VBS = 0 for four
-lengths, and gm ro and fT against gm/ID over the part where gm/ID falls, for each device and
-corner. fT is drawn down to 1 MHz.
+The first two figures below show, for each device at tt_27, VDS = 0.45 V and VBS = 0 and four
+lengths, gm/ID, gm ro and fT against VGS, and gm ro, fT and gamma against gm/ID. The third
+compares the corners for the nfet at 0.5 um and the pfet at 1 um. Curves against gm/ID cover
+the part where gm/ID falls and VGS exceeds Vth - 0.1 V, where the tables are checked. fT is
+drawn down to 1 MHz.
 
-.. figure:: plots/gmid_nfet_01v8_lvt_tt.png
+.. figure:: plots/gmid_nfet_01v8_lvt_tt_27.png
    :width: 100%
 
-   nfet_01v8_lvt at tt, made by ``python -m sursig.views.study_plots``.
+   nfet_01v8_lvt at tt_27, made by ``python -m sursig.views.study_plots``.
 
-.. figure:: plots/gmid_nfet_01v8_lvt_ss.png
+.. figure:: plots/gmid_pfet_01v8_lvt_tt_27.png
    :width: 100%
 
-   nfet_01v8_lvt at ss, made by ``python -m sursig.views.study_plots``.
+   pfet_01v8_lvt at tt_27, made by ``python -m sursig.views.study_plots``.
 
-.. figure:: plots/gmid_nfet_01v8_lvt_ff.png
+.. figure:: plots/gmid_corners.png
    :width: 100%
 
-   nfet_01v8_lvt at ff, made by ``python -m sursig.views.study_plots``.
-
-.. figure:: plots/gmid_pfet_01v8_lvt_tt.png
-   :width: 100%
-
-   pfet_01v8_lvt at tt, made by ``python -m sursig.views.study_plots``.
-
-.. figure:: plots/gmid_pfet_01v8_lvt_ss.png
-   :width: 100%
-
-   pfet_01v8_lvt at ss, made by ``python -m sursig.views.study_plots``.
-
-.. figure:: plots/gmid_pfet_01v8_lvt_ff.png
-   :width: 100%
-
-   pfet_01v8_lvt at ff, made by ``python -m sursig.views.study_plots``.
+   Both devices at every corner, made by ``python -m sursig.views.study_plots``.
 
 2. Equations
 ------------

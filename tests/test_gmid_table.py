@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------------------------
 import json
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +19,7 @@ L_UM = {"nfet_01v8_lvt": [0.15, 0.5, 1.0, 2.0], "pfet_01v8_lvt": [0.35, 0.5, 1.0
 VBS  = [-0.6, -0.3, 0.0]
 VDS  = [0.05, 0.45, 0.85, 1.45]
 VGS  = np.linspace(0.0, 1.5, 61)
+KT4  = 4 * table.BOLTZMANN * (table.ZERO_CELSIUS_K + 27.0)
 
 # gm/ID against VGS as (VGS, gm/ID) corners, a rise in weak inversion, then a straight fall
 FALLING = [(0.0, 20.0), (0.2, 26.0), (1.5, 5.2)]
@@ -28,40 +28,92 @@ FALLING = [(0.0, 20.0), (0.2, 26.0), (1.5, 5.2)]
 # ------------------------------------------------------------------------------------------------
 # synthetic tables
 # ------------------------------------------------------------------------------------------------
+# The logarithms of id_w and gamma, and vth and vdsat, are linear in L and quadratic in the
+# voltages, which the lookup reproduces exactly between nodes.
+def log_id_w(l_um, vgs, vds, vbs):
+    return math.log(1e-6) + 0.2 * l_um + 0.3 * vds - 0.1 * vds**2 + 0.4 * vbs + 0.05 * vbs**2 + 2.0 * vgs - 0.5 * vgs**2
+
+
+def log_gamma(l_um, vgs, vds, vbs):
+    return math.log(0.7) + 0.1 * l_um + 0.2 * vgs - 0.1 * vds + 0.05 * vbs
+
+
+def vdsat_of(l_um, vgs, vds, vbs):
+    return 0.05 + 0.5 * vgs**2 + 0.1 * l_um + 0.05 * vds**2 + 0.02 * vbs**2 + 0.03 * vgs * vds
+
+
 def grid(device):
     return np.meshgrid(np.array(L_UM[device]), np.array(VBS), np.array(VDS), VGS, indexing="ij")
 
 
-def arrays(device="nfet_01v8_lvt", profile=FALLING):
+def arrays(device="nfet_01v8_lvt", profile=FALLING, meta=None):
     l_um, vbs, vds, vgs = grid(device)
     points = np.array(profile)
-    id_w = 1e-6 * (1 + l_um) * (1 + vds) * (1.7 + vbs)
+    id_w = np.exp(log_id_w(l_um, vgs, vds, vbs))
     return {
         "l_um":  np.array(L_UM[device], np.float32),
         "vbs":   np.array(VBS, np.float32),
         "vds":   np.array(VDS, np.float32),
         "vgs":   VGS.astype(np.float32),
-        "id_w":  id_w.astype(np.float32),
-        "gm_w":  (np.interp(vgs, points[:, 0], points[:, 1]) * id_w).astype(np.float32),
-        "gds_w": (id_w * 0.05 / l_um).astype(np.float32),
-        "cgg_w": (1e-15 * l_um).astype(np.float32),
-        "vth":   (0.4 + 0.05 * l_um - 0.2 * vbs - 0.03 * vds + 0.01 * vgs + 0.02 * l_um * vds).astype(np.float32),
-        "vdsat": (0.05 + 0.5 * vgs**2 + 0.1 * l_um**2 + 0.05 * vds**2 + 0.02 * vbs**2).astype(np.float32),
-        "meta":  np.array(json.dumps({"generated_by": "sursig tables", "device": device, "corner": "tt"})),
+        "id_w":  id_w,
+        "gm_w":  np.interp(vgs, points[:, 0], points[:, 1]) * id_w,
+        "gds_w": id_w * 0.05 / l_um,
+        "cgg_w": 1e-15 * l_um * np.ones_like(vgs),
+        "vth":   (0.4 + 0.05 * l_um - 0.2 * vbs - 0.03 * vds + 0.01 * vgs + 0.02 * l_um * vds).astype(np.float16),
+        "vdsat": vdsat_of(l_um, vgs, vds, vbs),
+        "gamma": np.exp(log_gamma(l_um, vgs, vds, vbs)),
+        "meta":  np.array(json.dumps(meta or {"generated_by": "sursig tables", "device": device,
+                                              "corner": "tt_27", "temp_c": 27.0})),
     }
 
 
-def write(folder, device="nfet_01v8_lvt", **changes):
+def write(folder, device="nfet_01v8_lvt", corner="tt_27", **changes):
     content = {**arrays(device, changes.pop("profile", FALLING)), **changes}
     content = {name: value for name, value in content.items() if value is not None}
-    np.savez_compressed(folder / f"{device}_tt.npz", **content)
+    np.savez_compressed(folder / f"{device}_{corner}.npz", **content)
     return content
 
 
 @pytest.fixture
 def nfet(tmp_path):
     write(tmp_path)
-    return table.load("nfet_01v8_lvt", "tt", tmp_path)
+    return table.load("nfet_01v8_lvt", "tt_27", tmp_path)
+
+
+# ------------------------------------------------------------------------------------------------
+# axes
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("nodes", [[0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.5], [-0.6, -0.3, 0.0], [0.0, 0.4, 0.5, 1.5]])
+def test_cubic_axis_is_exact_for_a_quadratic(nodes):
+    nodes = np.array(nodes)
+    axis = table.Axis.cubic(nodes)
+    between = np.linspace(nodes[0], nodes[-1], 97)
+    indices, weights = axis.locate(between)
+    curve = 0.3 - 1.7 * nodes + 2.9 * nodes**2
+    assert np.allclose((curve[indices] * weights).sum(axis=1), 0.3 - 1.7 * between + 2.9 * between**2, atol=1e-12)
+
+
+def test_cubic_axis_passes_through_its_nodes_with_a_continuous_slope():
+    nodes = np.array([0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.5, 0.7])
+    axis = table.Axis.cubic(nodes)
+    values = np.exp(-3 * nodes) + np.sin(7 * nodes)
+
+    def curve(x):
+        indices, weights = axis.locate(np.atleast_1d(x))
+        return (values[indices] * weights).sum(axis=1)
+
+    assert np.allclose(curve(nodes), values, atol=1e-13)
+    for node in nodes[1:-1]:
+        left = (curve(node) - curve(node - 1e-7)) / 1e-7
+        right = (curve(node + 1e-7) - curve(node)) / 1e-7
+        assert left == pytest.approx(right, rel=1e-4, abs=1e-4)
+
+
+def test_axis_of_two_nodes_is_linear():
+    axis = table.Axis.cubic(np.array([0.0, 2.0]))
+    indices, weights = axis.locate(np.array([0.5]))
+    assert indices.tolist() == [[0, 1]]
+    assert weights.tolist() == [[0.75, 0.25]]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -72,43 +124,56 @@ def test_grid_points_are_exact(nfet):
     for index in [(0, 0, 0, 0), (1, 2, 1, 24), (3, 1, 3, 60), (2, 0, 2, 37)]:
         l_um, vbs, vds, vgs = L_UM["nfet_01v8_lvt"][index[0]], VBS[index[1]], VDS[index[2]], round(VGS[index[3]], 6)
         for quantity in table.BASE:
-            assert nfet.at(quantity, l_um, vgs, vds, vbs) == float(stored[quantity][index])
+            assert nfet.at(quantity, l_um, vgs, vds, vbs) == pytest.approx(float(stored[quantity][index]), rel=1e-12)
 
 
-@pytest.mark.parametrize("axis, step", [("l_um", 0.5), ("vds", 0.4), ("vbs", 0.3), ("vgs", 0.025)])
-def test_quarter_way_between_nodes_is_linear(nfet, axis, step):
-    low = {"l_um": 0.5, "vds": 0.45, "vbs": -0.3, "vgs": 0.6}
-    high = {**low, axis: low[axis] + step}
-    quarter = {**low, axis: low[axis] + step / 4}
-    expected = 0.75 * nfet.at("vdsat", **low) + 0.25 * nfet.at("vdsat", **high)
-    assert nfet.at("vdsat", **quarter) == pytest.approx(expected, rel=1e-12)
+def test_quarter_way_between_lengths_is_linear(nfet):
+    low, high = {"vgs": 0.61, "vds": 0.6, "vbs": -0.2, "l_um": 0.5}, {"vgs": 0.61, "vds": 0.6, "vbs": -0.2, "l_um": 1.0}
+    quarter = {**low, "l_um": 0.625}
+    expected = 0.75 * nfet.at("vth", **low) + 0.25 * nfet.at("vth", **high)
+    assert nfet.at("vth", **quarter) == pytest.approx(expected, rel=1e-12)
 
 
-def test_multilinear_quantity_is_exact_off_grid(nfet):
-    l_um, vgs, vds, vbs = 0.8, 0.7123, 0.6, -0.45
-    expected = 0.4 + 0.05 * l_um - 0.2 * vbs - 0.03 * vds + 0.01 * vgs + 0.02 * l_um * vds
-    assert nfet.at("vth", l_um, vgs, vds, vbs) == pytest.approx(expected, rel=1e-6)
+@pytest.mark.parametrize("point", [(0.8, 0.7123, 0.6, -0.45), (0.15, 0.013, 0.06, -0.59), (1.7, 1.49, 1.4, -0.01)])
+def test_quadratic_quantities_are_exact_off_grid(nfet, point):
+    l_um, vgs, vds, vbs = point
+    assert nfet.at("vdsat", l_um, vgs, vds, vbs) == pytest.approx(vdsat_of(l_um, vgs, vds, vbs), rel=1e-9)
+    assert nfet.at("id_w", l_um, vgs, vds, vbs) == pytest.approx(math.exp(log_id_w(l_um, vgs, vds, vbs)), rel=1e-9)
+    assert nfet.at("gamma", l_um, vgs, vds, vbs) == pytest.approx(math.exp(log_gamma(l_um, vgs, vds, vbs)), rel=1e-9)
 
 
 def test_arrays_broadcast(nfet):
-    vgs = np.array([0.3, 0.6, 0.9])
+    vgs = np.array([[0.3, 0.6, 0.9], [0.31, 0.61, 0.91]])
     result = nfet.at("gm_id", 0.5, vgs, 0.45)
-    assert result.shape == (3,)
-    assert result[1] == pytest.approx(nfet.at("gm_id", 0.5, 0.6, 0.45))
+    assert result.shape == (2, 3)
+    assert result[0, 1] == pytest.approx(nfet.at("gm_id", 0.5, 0.6, 0.45))
+    assert isinstance(nfet.at("gm_id", 0.5, 0.6, 0.45), float)
 
 
 def test_derived_quantities_at_a_known_point(nfet):
-    id_w = 1e-6 * 1.5 * 1.45 * 1.7
-    assert nfet.at("id_w", 0.5, 0.6, 0.45) == pytest.approx(id_w, rel=1e-6)
-    assert nfet.at("gm_id", 0.5, 0.6, 0.45) == pytest.approx(19.6, rel=1e-6)
-    assert nfet.at("gm_ro", 0.5, 0.6, 0.45) == pytest.approx(19.6 * 0.5 / 0.05, rel=1e-6)
-    assert nfet.at("ft_hz", 0.5, 0.6, 0.45) == pytest.approx(19.6 * id_w / (2 * math.pi * 0.5e-15), rel=1e-6)
+    id_w = math.exp(log_id_w(0.5, 0.6, 0.45, 0.0))
+    gamma = math.exp(log_gamma(0.5, 0.6, 0.45, 0.0))
+    assert nfet.at("id_w", 0.5, 0.6, 0.45) == pytest.approx(id_w, rel=1e-9)
+    assert nfet.at("gm_id", 0.5, 0.6, 0.45) == pytest.approx(19.6, rel=1e-9)
+    assert nfet.at("gm_ro", 0.5, 0.6, 0.45) == pytest.approx(19.6 * 0.5 / 0.05, rel=1e-9)
+    assert nfet.at("ft_hz", 0.5, 0.6, 0.45) == pytest.approx(19.6 * id_w / (2 * math.pi * 0.5e-15), rel=1e-9)
+    assert nfet.at("sid_w", 0.5, 0.6, 0.45) == pytest.approx(KT4 * gamma * 19.6 * id_w, rel=1e-9)
 
 
 def test_derived_quantities_come_from_interpolated_base_quantities(nfet):
     point = (0.75, 0.61, 0.6, -0.1)
     assert nfet.at("gm_ro", *point) == pytest.approx(nfet.at("gm_w", *point) / nfet.at("gds_w", *point), rel=1e-12)
     assert nfet.at("ft_hz", *point) == pytest.approx(nfet.at("gm_w", *point) / (2 * math.pi * nfet.at("cgg_w", *point)), rel=1e-12)
+    assert nfet.at("sid_w", *point) == pytest.approx(KT4 * nfet.at("gamma", *point) * nfet.at("gm_w", *point), rel=1e-12)
+
+
+def test_noise_uses_the_table_temperature(tmp_path):
+    meta = {"generated_by": "sursig tables", "device": "nfet_01v8_lvt", "corner": "ss_m40", "temp_c": -40.0}
+    write(tmp_path, corner="ss_m40", meta=np.array(json.dumps(meta)))
+    cold = table.load("nfet_01v8_lvt", "ss_m40", tmp_path)
+    point = (0.5, 0.6, 0.45, 0.0)
+    expected = 4 * table.BOLTZMANN * 233.15 * cold.at("gamma", *point) * cold.at("gm_w", *point)
+    assert cold.at("sid_w", *point) == pytest.approx(expected, rel=1e-12)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -123,6 +188,26 @@ def test_inversion_round_trip(nfet, vgs):
     l_um, vds, vbs = 0.73, 0.62, -0.21
     gm_id = nfet.at("gm_id", l_um, vgs, vds, vbs)
     assert nfet.vgs_for_gm_id(gm_id, l_um, vds, vbs) == pytest.approx(vgs, abs=1e-3)
+
+
+def test_inversion_of_arrays(nfet):
+    vgs = np.array([[0.31, 0.62], [0.93, 1.24]])
+    gm_id = nfet.at("gm_id", 0.73, vgs, 0.62, -0.21)
+    found = nfet.vgs_for_gm_id(gm_id, 0.73, 0.62, -0.21)
+    assert found.shape == (2, 2)
+    assert found == pytest.approx(vgs, abs=1e-3)
+    lengths = np.array([0.5, 1.0])
+    assert nfet.vgs_for_gm_id(15.0, lengths, 0.45) == pytest.approx([nfet.vgs_for_gm_id(15.0, l_um, 0.45) for l_um in lengths])
+
+
+@pytest.mark.parametrize("gm_id, message", [
+    (np.array([15.0, np.nan]), r"gm/ID = nan must be a finite number"),
+    (np.array(["15", "high"]), r"must be numbers or arrays of numbers"),
+    (True,                     r"gm/ID = True must be a finite number"),
+])
+def test_inversion_of_bad_values(nfet, gm_id, message):
+    with pytest.raises(TableError, match=message):
+        nfet.vgs_for_gm_id(gm_id, 0.5, 0.45)
 
 
 @pytest.mark.parametrize("gm_id", [26.5, 5.0])
@@ -141,9 +226,18 @@ def test_inversion_outside_the_reachable_range(nfet, gm_id):
 def test_falling_part_starts_at_the_greatest_and_ends_at_the_first_rise(tmp_path, profile, vgs_low, vgs_high,
                                                                          gm_id_high, gm_id_low):
     write(tmp_path, profile=profile)
-    part = table.load("nfet_01v8_lvt", "tt", tmp_path).falling_part(0.5, 0.45)
+    part = table.load("nfet_01v8_lvt", "tt_27", tmp_path).falling_part(0.5, 0.45)
     assert (part.vgs_low, part.vgs_high) == pytest.approx((vgs_low, vgs_high), abs=1e-6)
-    assert (part.gm_id_high, part.gm_id_low) == pytest.approx((gm_id_high, gm_id_low), rel=1e-5)
+    assert (part.gm_id_high, part.gm_id_low) == pytest.approx((gm_id_high, gm_id_low), rel=1e-9)
+
+
+def test_inversion_lands_on_a_crossing_where_a_piece_is_not_monotonic(tmp_path):
+    # A sharp corner at 0.2 V makes the cubic pieces next to it overshoot.
+    write(tmp_path, profile=[(0.0, 26.0), (0.2, 25.9), (0.225, 20.0), (1.5, 5.0)])
+    sharp = table.load("nfet_01v8_lvt", "tt_27", tmp_path)
+    for target in (25.95, 22.0, 10.0):
+        vgs = sharp.vgs_for_gm_id(target, 0.5, 0.45)
+        assert sharp.at("gm_id", 0.5, vgs, 0.45) == pytest.approx(target, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -157,6 +251,7 @@ def test_falling_part_starts_at_the_greatest_and_ends_at_the_first_rise(tmp_path
     ({"vds": 0.04},  r"VDS = 0.04 V is outside the table's VDS range of 0.05 to 1.45 V"),
     ({"vbs": 0.1},   r"VBS = 0.1 V is outside the table's VBS range of -0.6 to 0 V"),
     ({"vbs": -0.7},  r"VBS = -0.7 V is outside the table's VBS range of -0.6 to 0 V"),
+    ({"vgs": math.nan}, r"VGS = nan V is outside the table's VGS range"),
 ])
 def test_query_outside_the_grid(nfet, query, message):
     point = {"l_um": 0.5, "vgs": 0.6, "vds": 0.45, "vbs": 0.0, **query}
@@ -171,10 +266,10 @@ def test_grid_edges_are_inside(nfet):
 
 def test_pfet_under_its_minimum_length(tmp_path):
     write(tmp_path, "pfet_01v8_lvt")
-    pfet = table.load("pfet_01v8_lvt", "tt", tmp_path)
+    pfet = table.load("pfet_01v8_lvt", "tt_27", tmp_path)
     with pytest.raises(TableError, match=r"L = 0.34 um is under the 0.35 um minimum length of pfet_01v8_lvt"):
         pfet.at("gm_id", 0.34, 0.6, 0.45)
-    assert pfet.at("gm_id", 0.35, 0.6, 0.45) == pytest.approx(19.6, rel=1e-6)
+    assert pfet.at("gm_id", 0.35, 0.6, 0.45) == pytest.approx(19.6, rel=1e-9)
 
 
 def test_unknown_quantity(nfet):
@@ -183,9 +278,10 @@ def test_unknown_quantity(nfet):
 
 
 @pytest.mark.parametrize("device, corner, message", [
-    ("nokit",         "tt",    r"unknown device 'nokit'; the tables cover nfet_01v8_lvt and pfet_01v8_lvt"),
-    ("nfet_01v8_lvt", "nokit", r"unknown corner 'nokit'; the tables cover tt, ss, ff"),
-    ("nfet_01v8_lvt", "ss",    r"nfet_01v8_lvt_ss.npz: table not found"),
+    ("nokit",         "tt_27", r"unknown device 'nokit'; the tables cover nfet_01v8_lvt and pfet_01v8_lvt"),
+    ("nfet_01v8_lvt", "nokit", r"unknown corner 'nokit'; the tables cover tt_27, ss_85, ff_85, ss_m40"),
+    ("nfet_01v8_lvt", "tt",    r"unknown corner 'tt'; the tables cover tt_27"),
+    ("nfet_01v8_lvt", "ss_85", r"nfet_01v8_lvt_ss_85.npz: table not found"),
 ])
 def test_unknown_names_and_missing_file(tmp_path, device, corner, message):
     write(tmp_path)
@@ -193,40 +289,79 @@ def test_unknown_names_and_missing_file(tmp_path, device, corner, message):
         table.load(device, corner, tmp_path)
 
 
+@pytest.mark.parametrize("corner, temp_c", [("tt_27", 27.0), ("ss_85", 85.0), ("ss_m40", -40.0)])
+def test_corner_names_carry_their_temperature(corner, temp_c):
+    assert table.corner_temperature(corner) == temp_c
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_", "ss_mm40", "ss_85C"])
+def test_corner_name_without_a_temperature(corner):
+    with pytest.raises(TableError, match=rf"corner '{corner}' names no temperature"):
+        table.corner_temperature(corner)
+
+
 def test_file_that_is_not_npz(tmp_path):
-    (tmp_path / "nfet_01v8_lvt_tt.npz").write_text("l_um vgs vds vbs\n0.15 0 0.05 0\n")
-    with pytest.raises(TableError, match=r"nfet_01v8_lvt_tt.npz: not a readable npz file"):
-        table.load("nfet_01v8_lvt", "tt", tmp_path)
+    (tmp_path / "nfet_01v8_lvt_tt_27.npz").write_text("l_um vgs vds vbs\n0.15 0 0.05 0\n")
+    with pytest.raises(TableError, match=r"nfet_01v8_lvt_tt_27.npz: not a readable npz file"):
+        table.load("nfet_01v8_lvt", "tt_27", tmp_path)
+
+
+def meta_with(**changes):
+    meta = {"generated_by": "sursig tables", "device": "nfet_01v8_lvt", "corner": "tt_27", "temp_c": 27.0, **changes}
+    return np.array(json.dumps({key: value for key, value in meta.items() if value is not None}))
 
 
 @pytest.mark.parametrize("changes, message", [
     ({"gds_w": None},                                     r"missing array gds_w"),
+    ({"gamma": None},                                     r"missing array gamma"),
     ({"vgs": VGS[:-1].astype(np.float32)},                r"id_w has shape \(4, 3, 4, 61\), but the axes l_um, vbs, vds, vgs give \(4, 3, 4, 60\)"),
     ({"vds": np.array(VDS[::-1], np.float32)},            r"axis vds is not increasing"),
     ({"l_um": np.array([0.15, 0.5, 0.5, 2.0], np.float32)}, r"axis l_um is not increasing"),
     ({"meta": np.array(json.dumps({"device": "nfet_01v8_lvt"}))}, r"meta has no generated_by"),
     ({"meta": np.array("sursig tables")},                 r"meta is not JSON"),
-    ({"meta": np.array(json.dumps({"generated_by": "sursig tables", "device": "pfet_01v8_lvt"}))},
-     r"meta names device 'pfet_01v8_lvt', but the file is for nfet_01v8_lvt"),
+    ({"meta": meta_with(device="pfet_01v8_lvt")},         r"meta names device 'pfet_01v8_lvt', but the file is for nfet_01v8_lvt"),
+    ({"meta": meta_with(corner="ss_85")},                 r"meta names corner 'ss_85', but the file is for tt_27"),
+    ({"meta": meta_with(temp_c=None)},                    r"meta has no temp_c in C"),
+    ({"meta": meta_with(temp_c="27")},                    r"meta has no temp_c in C"),
+    ({"meta": meta_with(temp_c=85.0)},                    r"meta gives temp_c 85 C, but corner tt_27 is at 27 C"),
 ])
 def test_garbled_file(tmp_path, changes, message):
     write(tmp_path, **changes)
     with pytest.raises(TableError, match=message):
-        table.load("nfet_01v8_lvt", "tt", tmp_path)
+        table.load("nfet_01v8_lvt", "tt_27", tmp_path)
 
 
-def test_non_finite_value(tmp_path):
-    gm_w = arrays()["gm_w"]
-    gm_w[1, 1, 1, 1] = np.nan
-    write(tmp_path, gm_w=gm_w)
-    with pytest.raises(TableError, match=r"gm_w holds a value that is not finite"):
-        table.load("nfet_01v8_lvt", "tt", tmp_path)
+@pytest.mark.parametrize("quantity, value, message", [
+    ("gm_w",  np.nan, r"gm_w holds a value that is not finite"),
+    ("vth",   np.inf, r"vth holds a value that is not finite"),
+    ("id_w",  0.0,    r"id_w holds a value that is not positive"),
+    ("gamma", -0.5,   r"gamma holds a value that is not positive"),
+])
+def test_bad_value(tmp_path, quantity, value, message):
+    changed = arrays()[quantity].astype(np.float64)
+    changed[1, 1, 1, 1] = value
+    write(tmp_path, **{quantity: changed})
+    with pytest.raises(TableError, match=message):
+        table.load("nfet_01v8_lvt", "tt_27", tmp_path)
+
+
+def test_vth_and_vdsat_may_be_negative_or_zero(tmp_path):
+    vdsat = arrays()["vdsat"].copy()
+    vdsat[1, 1, 1, 1] = 0.0
+    write(tmp_path, vdsat=vdsat)
+    assert table.load("nfet_01v8_lvt", "tt_27", tmp_path).arrays["vdsat"][1, 1, 1, 1] == 0.0
 
 
 # ------------------------------------------------------------------------------------------------
 # committed tables
 # ------------------------------------------------------------------------------------------------
 TABLES = [(device, corner) for device in table.DEVICES for corner in table.CORNERS]
+
+# Direct values at a grid node hold the table to its float32 storage and the solver's tolerance,
+# and gamma to its float16 storage.
+NODE_RELATIVE  = 1e-4
+NOISE_RELATIVE = 2e-3
+NOISE_HZ       = 1e6
 
 
 @pytest.mark.parametrize("device, corner", TABLES)
@@ -237,36 +372,84 @@ def test_committed_table_round_trip(device, corner):
         assert real.vgs_for_gm_id(gm_id, 0.5, 0.45) == pytest.approx(vgs, abs=1e-3)
 
 
-def operating_point(device: str, corner: str, l_um: float, vgs: float, vds: float, folder: Path) -> tuple[float, float]:
+@pytest.mark.parametrize("device, corner", TABLES)
+def test_committed_gm_id_falls_between_its_nodes(device, corner):
+    real = table.load(device, corner, REAL)
+    for l_um in real.axes["l_um"]:
+        for vds in (0.1, 0.45, 1.0):
+            part = real.falling_part(l_um, vds, 0.0)
+            vgs = np.linspace(part.vgs_low, part.vgs_high, 8 * round((part.vgs_high - part.vgs_low) / 0.05) + 1)
+            gm_id = real.at("gm_id", l_um, vgs, vds, 0.0)
+            assert np.all(np.diff(gm_id) < 0), f"gm/ID rises between nodes at L {l_um:g} um, VDS {vds:g} V"
+
+
+def direct_point(device: str, corner: str, l_um: float, vgs: float, vds: float, folder: Path) -> dict:
+    """One device alone, its source at the supply for the pfet, its drain noise through a unit CCVS.
+
+    The thermal noise is the whole output noise less the device's flicker noise.
+    """
     supply = 1.5 if device.startswith("pfet") else 0.0
     sign = -1 if device.startswith("pfet") else 1
     model = f"sky130_fd_pr__{device}"
     probe = f"@m.xm1.m{model}"
-    deck = f"""gmid_op: operating point of one {device} against its gm/ID table
-{models(corner)}
-.temp 27
+    flicker = f"onoise.m.xm1.m{model}.1overf"
+    process = corner.split("_")[0]
+    deck = f"""gmid_op: operating point and drain noise of one {device} against its gm/ID table
+{models(process)}
+.temp {table.corner_temperature(corner):g}
 vs  s  0  {supply}
 vb  b  0  {supply}
 vg  g  0  {supply + sign * vgs}
 vd  d  0  {supply + sign * vds}
 xm1 d g s b {model} w=5 l={l_um} nf=1
+hn  out 0 vd 1
+vin in 0 dc 0 ac 1
+rin in 0 1k
 .control
 set num_threads=1
 op
 echo "gm = $&{probe}[gm]"
 echo "id = $&{probe}[id]"
+echo "gds = $&{probe}[gds]"
+echo "cgg = $&{probe}[cgg]"
+echo "cgso = $&{probe}[cgso]"
+echo "cgdo = $&{probe}[cgdo]"
+echo "cgbo = $&{probe}[cgbo]"
+noise v(out) vin dec 1 {NOISE_HZ:g} {NOISE_HZ:g} 1
+setplot noise1
+print onoise_spectrum {flicker}
 .endc
 .end
 """
     output = run(deck, folder)
-    return values(output, "gm")[0], values(output, "id")[0]
+    names = ("gm", "id", "gds", "cgg", "cgso", "cgdo", "cgbo", "onoise_spectrum", flicker)
+    found = {name: values(output, name)[0] for name in names}
+    gm, drain = abs(found["gm"]), abs(found["id"])
+    cgg = abs(found["cgg"]) + abs(found["cgso"]) + abs(found["cgdo"]) + abs(found["cgbo"])
+    sid = found["onoise_spectrum"] ** 2 - found[flicker] ** 2
+    print(f"{device} {corner}: flicker noise is {100 * found[flicker] ** 2 / found['onoise_spectrum'] ** 2:.1f} % "
+          f"of the drain noise at {NOISE_HZ:g} Hz")
+    return {
+        "id_w":  drain / 5,
+        "gm_id": gm / drain,
+        "gm_ro": gm / abs(found["gds"]),
+        "ft_hz": gm / (2 * math.pi * cgg),
+        "sid_w": sid / 5,
+        "gamma": sid / (4 * table.BOLTZMANN * (table.ZERO_CELSIUS_K + table.corner_temperature(corner)) * gm),
+    }
 
 
 @pytest.mark.parametrize("device, corner", TABLES)
-def test_committed_table_against_a_direct_operating_point(tmp_path, device, corner):
+def test_committed_table_against_a_single_device(tmp_path, device, corner):
     real = table.load(device, corner, REAL)
-    gm, drain = operating_point(device, corner, 0.5, 0.6, 0.45, tmp_path)
-    assert real.at("gm_id", 0.5, 0.6, 0.45) == pytest.approx(gm / abs(drain), rel=0.02)
+    direct = direct_point(device, corner, 0.5, 0.6, 0.45, tmp_path)
+    shown = []
+    for quantity, value in direct.items():
+        looked = real.at(quantity, 0.5, 0.6, 0.45)
+        shown.append(f"{quantity} {looked:.5g} against {value:.5g} ({100 * (looked / value - 1):+.4f} %)")
+        limit = NOISE_RELATIVE if quantity in ("sid_w", "gamma") else NODE_RELATIVE
+        assert looked == pytest.approx(value, rel=limit), quantity
+    print(f"{device} {corner} at L 0.5 um, VGS 0.6 V, VDS 0.45 V, VBS 0: " + ", ".join(shown))
 
 
 # ================================================================================================
@@ -315,8 +498,7 @@ def test_between_grid_lengths(tmp_path):
     column = 0
     worst = {}
     for device, lengths in HALFWAY.items():
-        characterised = table.load(device, "tt", REAL)
-        kind = device[0]
+        characterised = table.load(device, "tt_27", REAL)
         for index, l_um in enumerate(lengths):
             gm, current, gds = (columns[:, column + k] for k in range(3))
             column += 3

@@ -40,7 +40,7 @@ def test_weak_inversion_limits_match_the_tables():
         limits[(device, label, corner)] = f"{gm_id:.1f}"
     for device in table.DEVICES:
         for label, words in (("any VBS", ["any", "on", "grid"]), ("VBS = 0", ["VBS", "=", "0"])):
-            expected = [device] + words + [limits[(device, label, corner)] for corner in ("tt", "ss", "ff")]
+            expected = [device] + words + [limits[(device, label, corner)] for corner in table.CORNERS]
             assert expected in rows, f"doc/study.rst lacks the row {expected}"
 
 

@@ -13,9 +13,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.ticker import FormatStrFormatter, NullFormatter
 
-from sursig.gmid import table
+from sursig.gmid import sweep, table
 
 COMMAND = "python -m sursig.views.study_plots"
+NOMINAL = "tt_27"
 
 LENGTHS = {
     "nfet_01v8_lvt": (0.15, 0.5, 1.0, 2.0),
@@ -25,12 +26,21 @@ GAIN_LENGTHS = {
     "nfet_01v8_lvt": (0.15, 0.5, 1.0),
     "pfet_01v8_lvt": (0.35, 0.5, 1.0),
 }
+CORNER_LENGTH = {"nfet_01v8_lvt": 0.5, "pfet_01v8_lvt": 1.0}
 GAIN_GM_ID    = (10.0, 15.0)
+CORNER_GM_ID  = 15.0
 VDS           = 0.45
 VBS           = 0.0
 SWEEP_POINTS  = 301
 FT_FLOOR_GHZ  = 1e-3
-DOTS_PER_INCH = 90
+DOTS_PER_INCH = 80
+
+AXIS_TEXT = {
+    "gm_id": "gm/ID (S/A)",
+    "gm_ro": "gm ro",
+    "ft":    "fT (GHz)",
+    "gamma": "gamma",
+}
 
 
 def temperature(characterised: table.Table) -> float:
@@ -39,66 +49,108 @@ def temperature(characterised: table.Table) -> float:
     return characterised.meta["temp_c"]
 
 
+def gate_text(device: str) -> str:
+    return "VSG (V)" if device.startswith("pfet") else "VGS (V)"
+
+
+def drain_text(device: str) -> str:
+    return "|VDS|" if device.startswith("pfet") else "VDS"
+
+
+def style(panel, x_text: str, quantity: str):
+    panel.set_xlabel(x_text)
+    panel.set_ylabel(AXIS_TEXT[quantity])
+    panel.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    if quantity in ("gm_ro", "ft"):
+        panel.set_yscale("log")
+        panel.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+        panel.yaxis.set_minor_formatter(NullFormatter())
+    if quantity == "ft":
+        panel.set_ylim(bottom=FT_FLOOR_GHZ)
+
+
+def falling_curves(characterised: table.Table, l_um: float) -> dict:
+    """Quantities against gm/ID where gm/ID falls, so that it names one bias, and VGS exceeds Vth - 0.1 V."""
+    part = characterised.falling_part(l_um, VDS, VBS)
+    vgs = np.linspace(part.vgs_low, part.vgs_high, SWEEP_POINTS)
+    held = vgs > characterised.at("vth", l_um, vgs, VDS, VBS) - sweep.CHECK_VTH_MARGIN_V
+    vgs = np.linspace(vgs[int(np.argmax(held))], part.vgs_high, SWEEP_POINTS)
+    return {
+        "gm_id": characterised.at("gm_id", l_um, vgs, VDS, VBS),
+        "gm_ro": characterised.at("gm_ro", l_um, vgs, VDS, VBS),
+        "ft":    characterised.at("ft_hz", l_um, vgs, VDS, VBS) / 1e9,
+        "gamma": characterised.at("gamma", l_um, vgs, VDS, VBS),
+    }
+
+
+# ------------------------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------------------------
 def figure(characterised: table.Table, out: Path) -> Path:
+    """gm/ID, gm ro and fT against VGS, and gm ro, fT and gamma against gm/ID, for four lengths."""
+    device = characterised.device
     vgs = np.linspace(characterised.axes["vgs"][0], characterised.axes["vgs"][-1], SWEEP_POINTS)
-    drawing = plt.figure(figsize=(11.0, 7.0))
-    grid = drawing.add_gridspec(2, 6)
-    panels = {
-        "gm_id_vgs": drawing.add_subplot(grid[0, 0:2]),
-        "gm_ro_vgs": drawing.add_subplot(grid[0, 2:4]),
-        "ft_vgs":    drawing.add_subplot(grid[0, 4:6]),
-        "gm_ro_gm_id": drawing.add_subplot(grid[1, 1:3]),
-        "ft_gm_id":    drawing.add_subplot(grid[1, 3:5]),
-    }
+    drawing, panels = plt.subplots(2, 3, figsize=(11.0, 7.0))
 
-    for l_um in LENGTHS[characterised.device]:
+    for l_um in LENGTHS[device]:
         label = f"L = {l_um:g} um"
-        panels["gm_id_vgs"].plot(vgs, characterised.at("gm_id", l_um, vgs, VDS, VBS), label=label)
-        panels["gm_ro_vgs"].plot(vgs, characterised.at("gm_ro", l_um, vgs, VDS, VBS), label=label)
-        panels["ft_vgs"].plot(vgs, characterised.at("ft_hz", l_um, vgs, VDS, VBS) / 1e9, label=label)
+        panels[0, 0].plot(vgs, characterised.at("gm_id", l_um, vgs, VDS, VBS), label=label)
+        panels[0, 1].plot(vgs, characterised.at("gm_ro", l_um, vgs, VDS, VBS), label=label)
+        panels[0, 2].plot(vgs, characterised.at("ft_hz", l_um, vgs, VDS, VBS) / 1e9, label=label)
+        curves = falling_curves(characterised, l_um)
+        for panel, quantity in zip(panels[1], ("gm_ro", "ft", "gamma")):
+            panel.plot(curves["gm_id"], curves[quantity], label=label)
 
-        # falling part only, where gm/ID names one bias
-        part = characterised.falling_part(l_um, VDS, VBS)
-        falling = np.linspace(part.vgs_low, part.vgs_high, SWEEP_POINTS)
-        gm_id = characterised.at("gm_id", l_um, falling, VDS, VBS)
-        panels["gm_ro_gm_id"].plot(gm_id, characterised.at("gm_ro", l_um, falling, VDS, VBS), label=label)
-        panels["ft_gm_id"].plot(gm_id, characterised.at("ft_hz", l_um, falling, VDS, VBS) / 1e9, label=label)
+    for panel, quantity in zip(panels[0], ("gm_id", "gm_ro", "ft")):
+        style(panel, gate_text(device), quantity)
+    for panel, quantity in zip(panels[1], ("gm_ro", "ft", "gamma")):
+        style(panel, AXIS_TEXT["gm_id"], quantity)
+    panels[0, 0].legend(fontsize=8)
 
-    gate = "VSG (V)" if characterised.device.startswith("pfet") else "VGS (V)"
-    axes_text = {
-        "gm_id_vgs":   (gate,         "gm/ID (S/A)"),
-        "gm_ro_vgs":   (gate,         "gm ro"),
-        "ft_vgs":      (gate,         "fT (GHz)"),
-        "gm_ro_gm_id": ("gm/ID (S/A)", "gm ro"),
-        "ft_gm_id":    ("gm/ID (S/A)", "fT (GHz)"),
-    }
-    for name, panel in panels.items():
-        panel.set_xlabel(axes_text[name][0])
-        panel.set_ylabel(axes_text[name][1])
-        panel.grid(True, which="both", linewidth=0.4, alpha=0.5)
-        if name != "gm_id_vgs":
-            panel.set_yscale("log")
-            panel.yaxis.set_major_formatter(FormatStrFormatter("%g"))
-            panel.yaxis.set_minor_formatter(NullFormatter())
-        if name.startswith("ft"):
-            panel.set_ylim(bottom=FT_FLOOR_GHZ)
-    panels["gm_id_vgs"].legend(fontsize=8)
-
-    voltage = "|VDS|" if characterised.device.startswith("pfet") else "VDS"
-    drawing.suptitle(f"{characterised.device} at {characterised.corner}, {voltage} = {VDS} V, VBS = {VBS:g} V, "
+    drawing.suptitle(f"{device} at {characterised.corner}, {drain_text(device)} = {VDS} V, VBS = {VBS:g} V, "
                      f"{temperature(characterised):g} C")
     drawing.tight_layout()
     out.mkdir(parents=True, exist_ok=True)
-    path = out / f"gmid_{characterised.device}_{characterised.corner}.png"
-    drawing.savefig(path, dpi=DOTS_PER_INCH)
+    path = out / f"gmid_{device}_{characterised.corner}.png"
+    drawing.savefig(path, dpi=DOTS_PER_INCH, metadata={"Description": f"generated by {COMMAND}"})
     plt.close(drawing)
     return path
 
 
+def corner_figure(tables: dict, out: Path) -> Path:
+    """gm/ID against VGS, and gm ro, fT and gamma against gm/ID, at every corner, one length per device."""
+    drawing, panels = plt.subplots(2, 4, figsize=(13.0, 7.0))
+    for row, device in enumerate(table.DEVICES):
+        l_um = CORNER_LENGTH[device]
+        for corner in table.CORNERS:
+            characterised = tables[(device, corner)]
+            vgs = np.linspace(characterised.axes["vgs"][0], characterised.axes["vgs"][-1], SWEEP_POINTS)
+            panels[row, 0].plot(vgs, characterised.at("gm_id", l_um, vgs, VDS, VBS), label=corner)
+            curves = falling_curves(characterised, l_um)
+            for panel, quantity in zip(panels[row, 1:], ("gm_ro", "ft", "gamma")):
+                panel.plot(curves["gm_id"], curves[quantity], label=corner)
+        style(panels[row, 0], gate_text(device), "gm_id")
+        for panel, quantity in zip(panels[row, 1:], ("gm_ro", "ft", "gamma")):
+            style(panel, AXIS_TEXT["gm_id"], quantity)
+        panels[row, 0].set_title(f"{device}, L = {l_um:g} um", fontsize=10)
+        panels[row, 0].legend(fontsize=8)
+
+    drawing.suptitle(f"The corners, VDS magnitude = {VDS} V, VBS = {VBS:g} V")
+    drawing.tight_layout()
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "gmid_corners.png"
+    drawing.savefig(path, dpi=DOTS_PER_INCH, metadata={"Description": f"generated by {COMMAND}"})
+    plt.close(drawing)
+    return path
+
+
+# ------------------------------------------------------------------------------------------------
+# figures for the study
+# ------------------------------------------------------------------------------------------------
 def gain_rows(tables: dict) -> list[tuple]:
     rows = []
     for device in table.DEVICES:
-        characterised = tables[(device, "tt")]
+        characterised = tables[(device, NOMINAL)]
         for l_um in GAIN_LENGTHS[device]:
             for gm_id in GAIN_GM_ID:
                 vgs = characterised.vgs_for_gm_id(gm_id, l_um, VDS, VBS)
@@ -107,11 +159,35 @@ def gain_rows(tables: dict) -> list[tuple]:
     return rows
 
 
+def corner_rows(tables: dict) -> list[tuple]:
+    """Each device at one gm/ID and length at every corner."""
+    rows = []
+    for device in table.DEVICES:
+        l_um = CORNER_LENGTH[device]
+        for corner in table.CORNERS:
+            characterised = tables[(device, corner)]
+            vgs = characterised.vgs_for_gm_id(CORNER_GM_ID, l_um, VDS, VBS)
+            rows.append((device, corner, l_um, vgs, characterised.at("id_w", l_um, vgs, VDS, VBS),
+                         characterised.at("gm_ro", l_um, vgs, VDS, VBS),
+                         characterised.at("ft_hz", l_um, vgs, VDS, VBS),
+                         characterised.at("gamma", l_um, vgs, VDS, VBS)))
+    return rows
+
+
+def rise_rows(tables: dict) -> list[tuple]:
+    """How many VGS steps between nodes raise gm/ID on each table, where the inversion needs it to fall."""
+    rows = []
+    for (device, corner), characterised in tables.items():
+        gm_id = np.exp(characterised.arrays["gm_w"] - characterised.arrays["id_w"])
+        rows.append((device, corner, int(np.sum(np.diff(gm_id, axis=-1) >= 0)), gm_id[..., 1:].size))
+    return rows
+
+
 def limit_rows(tables: dict) -> list[tuple]:
     """The greatest gm/ID on each table, and on its slice at VBS = 0."""
     rows = []
     for (device, corner), characterised in tables.items():
-        gm_id = characterised.arrays["gm_w"] / characterised.arrays["id_w"]
+        gm_id = np.exp(characterised.arrays["gm_w"] - characterised.arrays["id_w"])
         unbiased = int(np.flatnonzero(characterised.axes["vbs"] == 0.0)[0])
         for label, region in (("any VBS", slice(None)), ("VBS = 0", slice(unbiased, unbiased + 1))):
             part = gm_id[:, region]
@@ -130,18 +206,33 @@ def main(argv=None) -> int:
     try:
         tables = {(device, corner): table.load(device, corner, args.tables)
                   for device in table.DEVICES for corner in table.CORNERS}
-        for characterised in tables.values():
-            print(f"wrote {figure(characterised, Path(args.out))}")
+        for device in table.DEVICES:
+            print(f"wrote {figure(tables[(device, NOMINAL)], Path(args.out))}")
+        print(f"wrote {corner_figure(tables, Path(args.out))}")
 
-        print(f"gm ro at VDS = {VDS} V, VBS = {VBS:g} V, tt")
+        print(f"gm ro at VDS = {VDS} V, VBS = {VBS:g} V, {NOMINAL}")
         for device, l_um, gm_id, vgs, gm_ro, ft_hz in gain_rows(tables):
+            gamma = tables[(device, NOMINAL)].at("gamma", l_um, vgs, VDS, VBS)
             print(f"  {device:14s}  L = {l_um:4.2f} um  gm/ID = {gm_id:4.1f} S/A  VGS = {vgs:.3f} V  "
-                  f"gm ro = {gm_ro:6.1f}  fT = {ft_hz / 1e9:6.2f} GHz")
+                  f"gm ro = {gm_ro:6.1f}  fT = {ft_hz / 1e9:6.2f} GHz  gamma = {gamma:.2f}")
+
+        print(f"gm/ID = {CORNER_GM_ID:g} S/A at VDS = {VDS} V, VBS = {VBS:g} V, at each corner")
+        for device, corner, l_um, vgs, id_w, gm_ro, ft_hz, gamma in corner_rows(tables):
+            print(f"  {device:14s}  {corner:6s}  L = {l_um:4.2f} um  VGS = {vgs:.3f} V  id/W = {id_w * 1e6:6.3f} uA/um  "
+                  f"gm ro = {gm_ro:6.1f}  fT = {ft_hz / 1e9:6.2f} GHz  gamma = {gamma:.2f}")
+
+        print("VGS steps that raise gm/ID, at every L, VBS and VDS node")
+        for device, corner, rises, steps in rise_rows(tables):
+            print(f"  {device:14s}  {corner:6s}  {rises} of {steps}")
+        weak = np.linspace(0.0, 0.2, 5)
+        values = tables[("nfet_01v8_lvt", NOMINAL)].at("gm_id", 0.5, weak, VDS, VBS)
+        print(f"gm/ID of nfet_01v8_lvt at {NOMINAL}, L = 0.5 um, VDS = {VDS} V, VBS = {VBS:g} V: "
+              + ", ".join(f"{value:.2f} S/A at {vgs:g} V" for vgs, value in zip(weak, values)))
 
         print("greatest gm/ID on each table")
         for device, corner, label, gm_id, where in limit_rows(tables):
             at = "  ".join(f"{axis} = {value:g}" for axis, value in where.items())
-            print(f"  {device:14s}  {corner}  {label:7s}  {gm_id:5.1f} S/A  at {at}")
+            print(f"  {device:14s}  {corner:6s}  {label:7s}  {gm_id:5.1f} S/A  at {at}")
     except table.TableError as error:
         print(f"study_plots: {error}", file=sys.stderr)
         return 2
