@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=netlists/%.spice) netlists/network.spice
 GDS      := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(shell find sursig -name '*.py') pyproject.toml
 
-.PHONY: design venv netlist gds signoff pvt corners test check-guard clean
+.PHONY: design venv size netlist gds signoff pvt corners test check-guard check-prediction clean
 
 # ---- environment ----
 venv: $(VENV)/.installed
@@ -23,6 +23,10 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
+
+# ---- sizing: specs/ota.toml and doc/sizing.rst from the specification ----
+size: | venv
+	$(SURSIG) size
 
 # ---- generated views ----
 # make netlist refreshes the committed schematics; checks build fresh ones under build/ and
@@ -41,19 +45,23 @@ gds: $(GDS)
 $(GDS) &: $(PARAMS) $(SOURCES) | venv
 	$(SURSIG) layout --params $(PARAMS) --out build/gds
 
-# ---- gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt at tt, ss and ff ----
+# ---- gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt at tt_27, ss_85, ff_85 and ss_m40 ----
 .PHONY: tables
 tables: | venv
 	$(SURSIG) tables
 
 # ---- the main job: the OTA through extraction and its bench at tt_27 ----
-design: netlist build/netlists/.built gds
+design: size
+	$(MAKE) netlist build/netlists/.built gds
 	signoff run signoff/mdac.toml --only drc,lvs,pex
 	signoff sim signoff/mdac.toml ota_ac --corner tt_27
 
 # ---- checks ----
 check-guard: build/gds/ota.gds | venv
 	$(RUN) -m sursig.checks.guard build/gds/ota.gds --top ota --guarded ota_input_pair
+
+check-prediction: | venv
+	$(RUN) -m sursig.checks.prediction
 
 signoff: build/netlists/.built gds
 	signoff run signoff/mdac.toml

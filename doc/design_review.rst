@@ -216,3 +216,68 @@ that stands for it.
        within 0.027 % of a single device's .noise at one point of each table),
        tests/test_gmid_sweep.py::test_committed_tables_are_under_5_mb, and the off-node test
        above, which covers every table.
+   * - B5
+     - The first sizing predicted the loop crossover from the pair's whole gm. The fold node
+       keeps part of the pair's signal current, because the wide 0.35 um pair and the sinks
+       load it with gds beside the NMOS cascode's gm, so the predicted crossover was 57.5 MHz
+       against 47.7 MHz in ota_loop on the schematic at tt_27, and the design settled to
+       2.4 mV.
+     - medium
+     - sursig.predict.fold_division gives the share that reaches the cascode, and f_u, the
+       crossover and the gain all use it. The same design then predicted 100.4 MHz of f_u
+       against 99.6 MHz in ota_ac and 49.8 MHz of crossover against 47.7 MHz.
+     - make check-prediction (f_u and loop_crossover bands).
+   * - B6
+     - With sinks that carry less than the tail (folding current 0.6 of the pair's), the side
+       that takes the whole tail current in slewing drives its fold node out of saturation,
+       and the step recovered with an overshoot: 8.9 mV of step error at 25 ns in ota_loop on
+       the schematic at tt_27.
+     - high
+     - specs/stage.toml keeps currents.fold_share at 1, and the sizing tool refuses a value
+       under 1 with a message that names it.
+     - tests/test_sizing_spec.py (the spec reader's bounds) and ota_loop.
+   * - B7
+     - A class-A second stage whose load current slews the output more slowly than the first
+       stage slews Cc cuts the driver off on the rising side. The first-stage output then falls
+       to about 0.1 V and recovers with an overshoot of up to 0.24 V. On one design at 110 uVrms
+       (ota_loop, schematic, tt_27), the step error was 11.4 mV with the load at the first
+       stage's slew rate, 0.65 mV at 1.2 times it and 0.058 mV at 1.5 times it.
+     - high
+     - The sizing tool gives the second stage budget.slew_margin (1.3) times the first stage's
+       slew rate on the load and Cc. In class A this costs 1.3 (1 + C_L/Cc) times the pair's
+       current in each second-stage half, which is the main reason the class-A form exceeds its
+       current budget (B8).
+     - ota_loop in signoff/mdac.toml and doc/corners.rst.
+   * - B8
+     - The sizing tool, held to 2 % of ngspice in f_u, crossover and noise at tt_27, finds that
+       this topology cannot meet the OTA noise aim within its current. At 95 uVrms of OTA noise
+       at ff_85 the class-A OTA draws 1.91 mA, and at the 103.9 uVrms that the input_noise row
+       leaves beside the sampled budget it draws 1.41 mA, against the 0.85 mA budget. The noise
+       factor of the first stage is 3.2, with the NMOS sinks' gamma of 1.8 to 1.95 from the
+       tables, and the second stage's slew condition (B7) costs the most current.
+     - high
+     - The tool sizes to the least OTA noise that the current budget affords, up to the
+       input_noise row, and reports the current budget as missed (doc/sizing.rst). The class-AB
+       second stage of the plan (architecture section 2.4) moves the slewing current out of the
+       second stage and is the next option.
+     - doc/sizing.rst, doc/study.rst section 3. Open: ``sursig:sizing:current`` and
+       ``sursig:sizing:class_ab``.
+   * - M6
+     - A proof fault that writes 1/beta for beta moves the crossover by a factor of about 5 and
+       shows nothing about the band's tightness.
+     - medium
+     - The planted fault beta_input_share uses (Cs + Cp)/(Cs + Cf + Cp). On the sized design it
+       moves the predicted crossover by +37.7 % against the 12 % band. The factor-2 fault moves
+       f_u by +67.7 % against 20 %, and the dropped sampled term moves the sampled part by
+       -100 % against 10 %.
+     - signoff run signoff/mdac.toml (faults: f_u_factor_2, sampled_term_dropped,
+       beta_input_share, each with command = "make check-prediction") and
+       tests/test_prediction_check.py (each band just inside and just past, both signs).
+   * - N2
+     - A noisy 1 Gohm DC path on the summing nodes swept from 1 Hz adds about 330 uV at the
+       input and reads the DC loop gain low.
+     - medium
+     - ota_loop gives every capacitor-held node a noiseless DC path (noisy=0, which ngspice 45
+       accepts and which then adds no generator), integrates from 1 kHz, and reads the loop gain
+       by Tian's method above the paths' corner.
+     - tests/test_ota_loop_bench.py and ota_loop in signoff/mdac.toml.

@@ -46,6 +46,18 @@ def layout(args) -> int:
     return 0
 
 
+def size(args) -> int:
+    from sursig.sizing import ota as sizing, spec as stage_spec, write
+
+    design = sizing.size(stage_spec.load(args.limits, args.choices))
+    texts = {Path(args.params_out): write.parameter_file(design), Path(args.doc): write.document(design)}
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
+    return 0
+
+
 def tables(args) -> int:
     from sursig.gmid import sweep
 
@@ -64,6 +76,12 @@ def main(argv=None) -> int:
         command.add_argument("--params", default="specs/ota.toml")
         command.add_argument("--out", default=default_out)
         command.set_defaults(function=function)
+    command = commands.add_parser("size")
+    command.add_argument("--limits", default="signoff/mdac.limits.toml")
+    command.add_argument("--choices", default="specs/stage.toml")
+    command.add_argument("--params-out", default="specs/ota.toml")
+    command.add_argument("--doc", default="doc/sizing.rst")
+    command.set_defaults(function=size)
     command = commands.add_parser("tables")
     command.add_argument("--corners", default="tt,ss,ff")
     command.add_argument("--devices", default="nfet_01v8_lvt,pfet_01v8_lvt")

@@ -37,6 +37,15 @@ def cascode(device: SmallSignal, below: float) -> float:
     return ro + below * (1.0 + (device.gm + device.gmbs) * ro)
 
 
+def fold_division(pair: SmallSignal, sink: SmallSignal, cascode_n: SmallSignal) -> float:
+    """The share of the pair's signal current that the NMOS cascode takes from the fold node.
+
+    The fold node keeps part of it when its resistance is near 1/gm of the cascode.
+    """
+    into_cascode = cascode_n.gm + cascode_n.gmbs + cascode_n.gds
+    return into_cascode / (pair.gds + sink.gds + into_cascode)
+
+
 def ota_dc_gain_db(op: dict) -> float:
     """Differential DC gain of the two-stage folded-cascode OTA from one half's devices."""
     missing = [name for name in OTA_HALF if name not in op]
@@ -45,12 +54,186 @@ def ota_dc_gain_db(op: dict) -> float:
     pair, sink, casn, casp, srcp, driver, load = (op[name] for name in OTA_HALF)
 
     fold = parallel(1.0 / pair.gds, 1.0 / sink.gds)
-    into_cascode = casn.gm + casn.gmbs + casn.gds
-    # The fold node keeps part of the pair's current when its resistance is near 1/gm of the cascode.
-    division = into_cascode / (1.0 / fold + into_cascode)
+    division = fold_division(pair, sink, casn)
     first_out = parallel(cascode(casn, fold), cascode(casp, 1.0 / srcp.gds))
     second_out = parallel(1.0 / driver.gds, 1.0 / load.gds)
     gain = pair.gm * division * first_out * driver.gm * second_out
     if gain <= 0:
         raise PredictionError(f"gain {gain} is not positive")
     return 20.0 * math.log10(gain)
+
+
+# ================================================================================================
+# Figures of a sized OTA, from its sizes and the gm/ID tables
+# ================================================================================================
+# These are the promises that make check-prediction holds against ngspice at tt_27, and the
+# figures by which the sizing tool judges a candidate at each corner.
+
+MIM_CA_F_PER_UM2 = 2.0e-15
+MIM_DW_UM        = 0.15
+
+# cap_mim_m3_1 is C = ca (W + dw) (L + dw), with ca and dw from the kit's parameters_cap_nom,
+# _high and _low.spice. The corners align the passives to the process, as the runs do.
+MIM_CORNERS = {
+    "tt": (2.0e-15,  0.15),
+    "ss": (2.23e-15, 0.245),
+    "ff": (1.78e-15, 0.055),
+}
+
+
+def mim_f(w_um: float, l_um: float, corner: str = "tt_27") -> float:
+    ca, dw = MIM_CORNERS[corner.split("_")[0]]
+    return ca * (w_um + dw) * (l_um + dw)
+
+
+def unity_gain_hz(gm_s: float, c_c_f: float) -> float:
+    """The OTA's f_u, gm of the input device over 2 pi Cc."""
+    return gm_s / (2.0 * math.pi * c_c_f)
+
+
+def feedback_factor(c_s_f: float, c_f_f: float, c_p_f: float) -> float:
+    """Cf/(Cs + Cf + Cp) of the flip-around network, Cp holding the OTA's input."""
+    return c_f_f / (c_s_f + c_f_f + c_p_f)
+
+
+@dataclass(frozen=True)
+class Figures:
+    corner:          str
+    currents:        dict        # A, by branch
+    ops:             dict        # name to operating.Op
+    nodes:           dict        # V
+    dc_gain_db:      float       # outputs at the common mode
+    swing_gain_db:   float       # outputs at +-swing a side
+    f_u_hz:          float
+    beta:            float
+    crossover_hz:    float
+    second_pole_hz:  float
+    slew_v_per_s:    float
+    first_noise_v2:  float       # input-referred, differential
+    second_noise_v2: float
+    sampled_v2:      float
+    noise_factor_1:  float
+    noise_factor_2:  float
+    supply_a:        float
+    c_in_f:          float
+    c_load_f:        float
+    c_c_f:           float
+
+    @property
+    def ota_noise_uvrms(self) -> float:
+        return 1e6 * math.sqrt(self.first_noise_v2 + self.second_noise_v2)
+
+    @property
+    def sampled_uvrms(self) -> float:
+        return 1e6 * math.sqrt(self.sampled_v2)
+
+    def headroom(self) -> dict:
+        return {name: op.headroom for name, op in self.ops.items()}
+
+
+def width(size) -> float:
+    return size.w_um * size.fingers
+
+
+def figures(ota, bias, network, spec, corner: str) -> Figures:
+    """Every promised figure of the sized OTA and network at one corner."""
+    from sursig.equations import noise as noise_equations
+    from sursig.sizing.operating import solve, temperature_k, vgs_of_diode
+
+    vdd, out_cm, in_cm = spec.signal.vdd_v, spec.signal.output_cm_v, spec.signal.input_cm_v
+    temp_k = temperature_k(corner)
+
+    # branch currents from the mirror ratios
+    reference = spec.currents.reference_ua * 1e-6
+    mirror    = reference * width(bias.mirror_n) / width(bias.reference_n)
+    currents  = {
+        "reference": reference,
+        "mirror":    mirror,
+        "vbnc":      mirror * width(bias.mirror_p) / width(bias.diode_p),
+        "sink":      reference * width(ota.sink) / width(bias.reference_n),
+        "tail":      mirror * width(ota.tail) / width(bias.diode_p),
+        "second":    mirror * width(ota.load) / width(bias.diode_p),
+    }
+    currents["pair"] = currents["tail"] / 2
+    currents["fold"] = currents["sink"] - currents["pair"]
+    if currents["fold"] <= 0:
+        raise PredictionError(f"{corner}: the sinks carry {currents['sink'] * 1e6:.1f} uA, no more than the "
+                              f"pair's {currents['pair'] * 1e6:.1f} uA, so nothing folds")
+
+    # bias voltages
+    vbnc = vgs_of_diode("nfet", corner, width(bias.cascode_n), bias.cascode_n.l_um, currents["vbnc"])
+    vbpc = vdd - vgs_of_diode("pfet", corner, width(bias.cascode_p), bias.cascode_p.l_um, currents["mirror"])
+
+    # node voltages, by fixed point
+    nodes = {"fold": 0.2, "top": vdd - 0.2, "tail": in_cm + 0.5, "first": 0.55}
+    ops = {}
+    for _ in range(6):
+        ops["driver"] = solve("nfet", corner, width(ota.driver), ota.driver.l_um, currents["second"], out_cm, 0.0)
+        ops["load"]   = solve("pfet", corner, width(ota.load), ota.load.l_um, currents["second"], vdd - out_cm, 0.0)
+        nodes["first"] = ops["driver"].vgs
+        ops["pair"]   = solve("pfet", corner, width(ota.pair), ota.pair.l_um, currents["pair"],
+                              nodes["tail"] - nodes["fold"], -(vdd - nodes["tail"]))
+        nodes["tail"] = in_cm + ops["pair"].vgs
+        ops["tail"]   = solve("pfet", corner, width(ota.tail), ota.tail.l_um, currents["tail"], vdd - nodes["tail"], 0.0)
+        ops["cascode_n"] = solve("nfet", corner, width(ota.cascode_n), ota.cascode_n.l_um, currents["fold"],
+                                 nodes["first"] - nodes["fold"], -nodes["fold"])
+        nodes["fold"] = vbnc - ops["cascode_n"].vgs
+        ops["sink"]   = solve("nfet", corner, width(ota.sink), ota.sink.l_um, currents["sink"], nodes["fold"], 0.0)
+        ops["cascode_p"] = solve("pfet", corner, width(ota.cascode_p), ota.cascode_p.l_um, currents["fold"],
+                                 nodes["top"] - nodes["first"], -(vdd - nodes["top"]))
+        nodes["top"] = vbpc + ops["cascode_p"].vgs
+        ops["source_p"] = solve("pfet", corner, width(ota.source_p), ota.source_p.l_um, currents["fold"],
+                                vdd - nodes["top"], 0.0)
+    nodes.update(vbnc=vbnc, vbpc=vbpc)
+
+    # gain, at the common mode and at the swing
+    def small(op):
+        return SmallSignal(op.gm, op.gds, op.gmbs)
+
+    def gain(driver, load) -> float:
+        return ota_dc_gain_db({"pair_p": small(ops["pair"]), "sink_p": small(ops["sink"]),
+                               "casn_p": small(ops["cascode_n"]), "casp_p": small(ops["cascode_p"]),
+                               "srcp_p": small(ops["source_p"]), "drv_p": small(driver), "load_p": small(load)})
+
+    common_gain = gain(ops["driver"], ops["load"])
+    swing = spec.signal.swing_v
+    halves = []
+    for out, label in ((out_cm + swing, "high"), (out_cm - swing, "low")):
+        driver = solve("nfet", corner, width(ota.driver), ota.driver.l_um, currents["second"], out, 0.0)
+        load   = solve("pfet", corner, width(ota.load), ota.load.l_um, currents["second"], vdd - out, 0.0)
+        halves.append(10 ** (gain(driver, load) / 20))
+        ops[f"driver_{label}"], ops[f"load_{label}"] = driver, load
+    swing_gain_db = 20 * math.log10(sum(halves) / 2)
+
+    # network
+    c_unit  = mim_f(network.mim_side_um, network.mim_side_um, corner)
+    c_s, c_f = c_unit * network.cs_units, c_unit * network.cf_units
+    c_in    = ops["pair"].cgg
+    c_p     = network.cp_pf * 1e-12 + c_in
+    beta    = feedback_factor(c_s, c_f, c_p)
+    c_c     = mim_f(ota.miller_w_um, ota.miller_l_um, corner)
+    c_load  = network.cload_pf * 1e-12 + network.csense_pf * 1e-12 + c_f * (1 - beta)
+    c_first = ops["driver"].cgg
+    division = fold_division(small(ops["pair"]), small(ops["sink"]), small(ops["cascode_n"]))
+    f_u     = unity_gain_hz(ops["pair"].gm * division, c_c)
+    second_pole = ops["driver"].gm * c_c / (2 * math.pi * (c_first * c_load + c_c * (c_first + c_load)))
+    slew    = min(min(currents["pair"], currents["fold"]) / c_c, currents["second"] / (c_load + c_c))
+
+    # noise, each device's drain noise at its bias
+    gain_stage = (c_s + c_f) / c_f
+    factor_1 = (ops["pair"].noise_current + ops["sink"].noise_current + ops["source_p"].noise_current) / ops["pair"].gm
+    factor_2 = (ops["driver"].noise_current + ops["load"].noise_current) / ops["driver"].gm
+    first  = noise_equations.ota_first_output_v2(gamma_n1=factor_1, beta=beta, c_c_f=c_c, temp_k=temp_k)
+    second = noise_equations.ota_second_output_v2(gamma_n2=factor_2, c_load_f=c_load, temp_k=temp_k)
+    sampled = noise_equations.sampled_input_v2(c_s_f=c_s, c_f_f=c_f, c_p_f=c_p, temp_k=temp_k)
+
+    supply = (currents["reference"] + 2 * currents["mirror"] + currents["vbnc"] + currents["tail"]
+              + 2 * currents["fold"] + 2 * currents["second"])
+
+    return Figures(corner=corner, currents=currents, ops=ops, nodes=nodes,
+                   dc_gain_db=common_gain, swing_gain_db=swing_gain_db,
+                   f_u_hz=f_u, beta=beta, crossover_hz=beta * f_u, second_pole_hz=second_pole,
+                   slew_v_per_s=slew, first_noise_v2=first / gain_stage ** 2,
+                   second_noise_v2=second / gain_stage ** 2, sampled_v2=sampled,
+                   noise_factor_1=factor_1, noise_factor_2=factor_2, supply_a=supply,
+                   c_in_f=c_in, c_load_f=c_load, c_c_f=c_c)

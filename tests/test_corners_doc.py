@@ -20,12 +20,22 @@ def log_text(gains, extra=""):
     return "\n".join(lines) + "\n" + extra
 
 
-def make_run(tmp_path, logs):
+LOOP_LOG    = ("supply_ma = 0.9\nloop_dc_db = 70\ncrossover_mhz = 60\npm_deg = 65\nstage_gain = 1.99\n"
+               "ota_noise_uvrms = {noise}\nstep_error_mv = {step}\n")
+SAMPLED_LOG = "network_pf = 4.8\nsampled_hand_uvrms = 47.0\nsampled_uvrms = 47.5\n"
+
+
+def make_run(tmp_path, logs, network=None):
     run = tmp_path / "run"
     for corner, text in logs.items():
         folder = run / "spec" / "ota_ac" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(text)
+        noise, step = (network or {}).get(corner, (90.0, 0.5))
+        for bench, content in (("ota_loop", LOOP_LOG.format(noise=noise, step=step)), ("sampled_noise", SAMPLED_LOG)):
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(content)
     (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"pex": {"items": PEX_RC}}}))
     (tmp_path / "limits.toml").write_text(LIMITS)
     return run
@@ -103,3 +113,25 @@ def test_extraction_kinds():
         extraction({"checks": {"pex": {"items": [{"name": "ota", "text": "extracted"}]}}}, where)
     with pytest.raises(CornerError, match="no pex items"):
         extraction({"checks": {}}, where)
+
+
+def test_network_table_names_the_largest_noise_and_step_in_either_order(tmp_path):
+    for first, second in (((96.0, 0.4), (91.0, 0.9)), ((91.0, 0.9), (96.0, 0.4))):
+        folder = tmp_path / f"{first[0]}"
+        run = make_run(folder, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])},
+                       {"tt_27": first, "ff_85": second})
+        out = folder / "o.rst"
+        assert main([str(run), "--limits", str(folder / "limits.toml"), "--out", str(out)]) == 0
+        text = " ".join(out.read_text().split())
+        noisy = "tt_27" if first[0] > second[0] else "ff_85"
+        slow = "tt_27" if first[1] > second[1] else "ff_85"
+        assert f"The largest OTA noise part is 96.0 uVrms, at {noisy}" in text
+        assert f"the largest step error is 0.90 mV, at {slow}" in text
+
+
+def test_network_figure_missing_fails(tmp_path, capsys):
+    run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
+    log = run / "spec" / "ota_loop" / "ff_85" / "run.log"
+    log.write_text(log.read_text().replace("step_error_mv", "step_mv"))
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert "expected one step_error_mv from ota_loop, found 0" in capsys.readouterr().err

@@ -20,6 +20,7 @@ class NetworkParams:
     cs_units:      float
     cf_units:      float
     cp_pf:         float        # summing-node wiring and switches beyond the OTA's input
+    cin_pf:        float        # the OTA's input, as the sizing predicts it
     cload_pf:      float        # next stage, each output
     csense_pf:     float        # CMFB sensing capacitor, each output
     flip_n:        Device       # flip-around and DAC transmission gates
@@ -39,7 +40,7 @@ class NetworkParams:
         for name in ("mim_side_um", "cload_pf", "decision_ns", "input_cm_v"):
             if getattr(params, name) <= 0:
                 raise SizeError(f"network: {name} = {getattr(params, name):g} must be positive")
-        for name in ("cp_pf", "csense_pf"):
+        for name in ("cp_pf", "cin_pf", "csense_pf"):
             if getattr(params, name) < 0:
                 raise SizeError(f"network: {name} = {getattr(params, name):g} must not be negative")
         switches(params)
@@ -71,6 +72,7 @@ def netlist(p: NetworkParams, generator: str = "sursig netlist") -> str:
              f".param cs_nominal  = {p.cs_f:.6g}",
              f".param cf_nominal  = {p.cf_f:.6g}",
              f".param cp          = {p.cp_pf * 1e-12:.6g}",
+             f".param cin         = {p.cin_pf * 1e-12:.6g}",
              f".param cload       = {p.cload_pf * 1e-12:.6g}",
              f".param csense      = {p.csense_pf * 1e-12:.6g}"]
     for device in switches(p):

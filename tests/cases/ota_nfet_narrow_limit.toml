@@ -32,6 +32,7 @@ mim_side_um   = 12.1
 cs_units      = 5
 cf_units      = 5
 cp_pf         = 0.1
+cin_pf        = 0.5
 cload_pf      = 1.6
 csense_pf     = 0.1
 flip_n        = { w_um = 10.0, l_um = 0.15, fingers = 2 }

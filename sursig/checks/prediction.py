@@ -1,0 +1,209 @@
+# ------------------------------------------------------------------------------------------------
+# prediction.py  the sizing's promises against ngspice at tt_27
+# ------------------------------------------------------------------------------------------------
+import argparse
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+CONFIG = "signoff/mdac.toml"
+CORNER = "tt_27"
+RUNS   = "build/signoff"
+
+# ota_ac loads each output with this, and its f_u is read there.
+OTA_AC_LOAD_F = 2.7e-12
+SIM_LIMIT_S   = 1800
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
+
+
+class PredictionCheckError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Band:
+    name:     str
+    bench:    str
+    figure:   str       # as the bench prints it
+    unit:     str
+    relative: bool      # a share of the simulated value, or an amount in its unit
+    width:    float
+
+
+# Each band is at most half of the shift that its planted fault makes (design review, M6).
+BANDS = (
+    Band("dc_gain",        "ota_ac",        "dc_gain_db",      "dB",    False, 3.0),
+    Band("f_u",            "ota_ac",        "ugf_mhz",         "MHz",   True,  0.20),
+    Band("loop_crossover", "ota_loop",      "crossover_mhz",   "MHz",   True,  0.12),
+    Band("ota_noise",      "ota_loop",      "ota_noise_uvrms", "uVrms", True,  0.25),
+    Band("sampled_noise",  "sampled_noise", "sampled_uvrms",   "uVrms", True,  0.10),
+    Band("supply",         "ota_ac",        "supply_ma",       "mA",    True,  0.10),
+)
+
+
+# ================================================================================================
+# Predictions
+# ================================================================================================
+
+def two_pole_crossing_hz(gbw_hz: float, pole_hz: float) -> float:
+    """Where gbw/f over sqrt(1 + (f/p2)^2) falls to one."""
+    ratio = (gbw_hz / pole_hz) ** 2
+    return pole_hz * math.sqrt((math.sqrt(1 + 4 * ratio) - 1) / 2)
+
+
+def second_pole_hz(figures, load_f: float) -> float:
+    driver = figures.ops["driver"]
+    c_c = figures.c_c_f
+    c_first = driver.cgg
+    return driver.gm * c_c / (2 * math.pi * (c_first * load_f + c_c * (c_first + load_f)))
+
+
+def predictions(figures) -> dict:
+    """The compared figures, in the units that the benches print."""
+    return {
+        "dc_gain":        figures.dc_gain_db,
+        "f_u":            two_pole_crossing_hz(figures.f_u_hz, second_pole_hz(figures, OTA_AC_LOAD_F)) / 1e6,
+        "loop_crossover": two_pole_crossing_hz(figures.crossover_hz, figures.second_pole_hz) / 1e6,
+        "ota_noise":      figures.ota_noise_uvrms,
+        "sampled_noise":  figures.sampled_uvrms,
+        "supply":         figures.supply_a * 1e3,
+    }
+
+
+# ================================================================================================
+# Simulations
+# ================================================================================================
+
+def read_log(path: Path) -> dict:
+    """Figures printed as name = number, in order, by name."""
+    if not path.is_file():
+        raise PredictionCheckError(f"{path}: run log not found")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise PredictionCheckError(f"{path}: {name} has no number: {text!r}") from None
+        if not math.isfinite(value):
+            raise PredictionCheckError(f"{path}: {name} is {text}")
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def simulate(bench: str, root: Path) -> dict:
+    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--schematic"]
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=SIM_LIMIT_S)
+    except FileNotFoundError:
+        raise PredictionCheckError("signoff is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise PredictionCheckError(f"{bench}: signoff sim did not end within {SIM_LIMIT_S} s") from None
+    if result.returncode != 0:
+        tail = " / ".join(line for line in (result.stdout + result.stderr).strip().splitlines()[-3:])
+        raise PredictionCheckError(f"{bench}: signoff sim failed: {tail}")
+    return read_log(root / RUNS / f"mdac.sim.{bench}" / "spec" / bench / CORNER / "run.log")
+
+
+def simulated_value(band: Band, logs: dict) -> float:
+    values = logs.get(band.bench, {}).get(band.figure)
+    if not values:
+        raise PredictionCheckError(f"{band.bench} printed no {band.figure}")
+    # ota_ac prints its gain at the common mode first and then at the swings.
+    if band.figure == "dc_gain_db":
+        return values[0]
+    if len(values) != 1:
+        raise PredictionCheckError(f"{band.bench} printed {band.figure} {len(values)} times")
+    return values[0]
+
+
+# ================================================================================================
+# Verdicts
+# ================================================================================================
+
+@dataclass(frozen=True)
+class Row:
+    band:      Band
+    predicted: float
+    simulated: float
+
+    @property
+    def error(self) -> float:
+        if self.band.relative:
+            return (self.predicted - self.simulated) / abs(self.simulated)
+        return self.predicted - self.simulated
+
+    @property
+    def passed(self) -> bool:
+        return math.isfinite(self.error) and abs(self.error) <= self.band.width
+
+
+def judge(predicted: dict, logs: dict) -> list[Row]:
+    rows = []
+    for band in BANDS:
+        if band.name not in predicted:
+            raise PredictionCheckError(f"the sizing predicts no {band.name}")
+        value = predicted[band.name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PredictionCheckError(f"the predicted {band.name} is {value!r}")
+        simulated = simulated_value(band, logs)
+        if band.relative and simulated == 0:
+            raise PredictionCheckError(f"{band.bench} printed {band.figure} = 0, against which no share can be taken")
+        rows.append(Row(band, float(value), simulated))
+    return rows
+
+
+def render(rows: list[Row]) -> str:
+    header = ["Figure", "Bench", "Unit", "Predicted", "Simulated", "Error", "Band", "Verdict"]
+    body = []
+    for row in rows:
+        band = row.band
+        error = f"{100 * row.error:+.1f} %" if band.relative else f"{row.error:+.2f}"
+        width = f"{100 * band.width:.0f} %" if band.relative else f"{band.width:g}"
+        body.append([band.name, band.bench, band.unit, f"{row.predicted:.4g}", f"{row.simulated:.4g}", error, width,
+                     "pass" if row.passed else "FAIL"])
+    widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+                     for line in [header] + body)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m sursig.checks.prediction")
+    parser.add_argument("--params", default="specs/ota.toml")
+    parser.add_argument("--limits", default="signoff/mdac.limits.toml")
+    parser.add_argument("--choices", default="specs/stage.toml")
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        from sursig import params
+        from sursig.predict import figures
+        from sursig.sizing import spec as stage_spec
+
+        ota, bias = params.load(args.params)
+        network = params.load_network(args.params)
+        spec = stage_spec.load(args.limits, args.choices)
+        predicted = predictions(figures(ota, bias, network, spec, CORNER))
+        logs = {bench: simulate(bench, root) for bench in dict.fromkeys(band.bench for band in BANDS)}
+        rows = judge(predicted, logs)
+    except ValueError as error:
+        print(f"check-prediction FAIL: {error}")
+        return 1
+    print(render(rows))
+    missed = [row.band.name for row in rows if not row.passed]
+    for name in missed:
+        print(f"check-prediction FAIL: {name} outside its band")
+    if missed:
+        return 1
+    print(f"check-prediction PASS: {len(rows)} figures within their bands at {CORNER}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

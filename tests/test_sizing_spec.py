@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------------------------
+# test_sizing_spec.py  the sizing tool's inputs and their faults
+# ------------------------------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+from sursig import cli
+from sursig.sizing import spec as stage_spec
+from sursig.sizing.spec import SpecError
+
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "mdac.limits.toml"
+
+BAD = {
+    "stage_missing_budget.toml":     r"section \[budget\] is missing",
+    "stage_noise_over_row.toml":     r"add to 120.1 uVrms, over the 120 uVrms of the input_noise row",
+    "stage_settling_over_row.toml":  r"1.601 mV is over the 1.6 mV of the settling_error row",
+    "stage_current_over_row.toml":   r"budget.current_ma = 1.001 is over the 1 mA",
+    "stage_unknown_corner.toml":     r"corners.noise = 'ff_125' is not one of the tables' corners",
+    "stage_pfet_role_short.toml":    r"roles.pair: .*length 0.345 um is under the 0.35 um minimum",
+    "stage_text_gm_id.toml":         r"roles.driver.gm_id = '12' must be a number",
+    "stage_missing_role.toml":       r"roles.cascode_p is missing",
+    "stage_unknown_entry.toml":      r"budget: unknown entries pole_ratioo",
+    "stage_garbled.toml":            r"not readable as TOML",
+    "stage_impossible_window.toml":  r"leaves no settling window in the 25 ns half period",
+}
+
+
+@pytest.mark.parametrize("case, message", sorted(BAD.items()))
+def test_bad_choice_names_the_entry(case, message):
+    with pytest.raises(SpecError, match=message):
+        stage_spec.load(LIMITS, CASES / case)
+
+
+def test_noise_budget_at_the_row_is_read():
+    spec = stage_spec.load(LIMITS, CASES / "stage_noise_at_row.toml")
+    assert spec.budget.sampled_uvrms == 73.3
+
+
+def test_committed_choices_are_read():
+    spec = stage_spec.load(LIMITS, ROOT / "specs" / "stage.toml")
+    assert spec.limits.input_noise_uvrms == 120
+    assert spec.limits.settling_error_pct == 0.1
+    assert spec.corners.noise == "ff_85"
+
+
+def test_limits_row_judging_another_figure_fails(tmp_path):
+    text = LIMITS.read_text().replace('figure = "noise.input_uvrms"', 'figure = "noise.other_uvrms"')
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(SpecError, match="row input_noise judges 'noise.other_uvrms'"):
+        stage_spec.load(tmp_path / "limits.toml", ROOT / "specs" / "stage.toml")
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SpecError, match="limits file not found"):
+        stage_spec.load(tmp_path / "absent.toml", ROOT / "specs" / "stage.toml")
+
+
+@pytest.mark.parametrize("case", ["stage_missing_budget.toml", "stage_impossible_window.toml", "stage_garbled.toml"])
+def test_size_writes_nothing_on_a_bad_input(tmp_path, capsys, case):
+    params, doc = tmp_path / "ota.toml", tmp_path / "sizing.rst"
+    status = cli.main(["size", "--limits", str(LIMITS), "--choices", str(CASES / case),
+                       "--params-out", str(params), "--doc", str(doc)])
+    error = capsys.readouterr().err
+    assert status != 0
+    assert "nothing written" in error
+    assert not params.exists() and not doc.exists()
+
+
+def test_impossible_window_names_the_budget(tmp_path, capsys):
+    cli.main(["size", "--limits", str(LIMITS), "--choices", str(CASES / "stage_impossible_window.toml"),
+              "--params-out", str(tmp_path / "o.toml"), "--doc", str(tmp_path / "o.rst")])
+    assert re.search(r"decision_ns = 25 ns leaves no settling window", capsys.readouterr().err)

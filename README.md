@@ -6,9 +6,10 @@ switched-capacitor common-mode feedback, two dynamic comparators with built-in t
 bootstrapped NMOS input switch, on nfet_01v8_lvt, pfet_01v8_lvt and cap_mim_m3_1 at 1.5 V. It
 converts at 20 MS/s with a full scale of 1.6 Vpp differential.
 
-The OTA and its bias are built through the whole flow: a typed generator writes their netlists
-and layouts, and `signoff` checks DRC, LVS, extraction with wire resistance and capacitance, and
-the OTA's open-loop gain after extraction. The other cells, benches and views are listed as open items in signoff/pending.
+The OTA and its bias are sized by `sursig size` from the specification and built through the whole
+flow: a typed generator writes their netlists and layouts, and `signoff` checks DRC, LVS,
+extraction with wire resistance and capacitance, and the OTA's open-loop gain after extraction. The
+other cells, benches and views are listed as open items in signoff/pending.
 
 ## 1. Commands
 
@@ -17,13 +18,16 @@ environment in .venv with the packages of pyproject.toml.
 
 | Command       | What it does                                                                                  |
 |---------------|-----------------------------------------------------------------------------------------------|
-| `make design` | writes the OTA and bias netlists and layouts from specs/ota.toml, runs DRC, LVS and extraction, and runs the ota_ac bench on the extracted OTA at tt_27 |
+| `make design` | sizes the OTA, its bias and network from the specification (`make size`), writes their netlists and layouts, runs DRC, LVS and extraction, and runs the ota_ac bench on the extracted OTA at tt_27 |
 | `make test`   | runs pytest, then `signoff run signoff/mdac.toml` (tt_27, ss_85 and ff_85)                     |
 
-Other targets are `make netlist`, `make gds`, `make tables` (the gm/ID tables of both lvt
-devices at tt, ss and ff in data/gmid), `make check-guard` (the guard-ring check of the OTA's
-input pair), `make pvt` (every corner and both crossings, outside CI) and `make corners`
-(the pvt run and doc/corners.rst).
+Other targets are `make size` (specs/ota.toml and doc/sizing.rst from the specification's limits
+and the choices of specs/stage.toml), `make check-prediction` (the sizing's promised gain, f_u,
+loop crossover, noise parts and current against ngspice at tt_27), `make netlist`, `make gds`,
+`make tables` (the gm/ID tables of both lvt devices at tt_27, ss_85, ff_85 and ss_m40 in data/gmid,
+with the drain noise), `make check-guard` (the guard-ring check of the OTA's input pair), `make
+pvt` (every corner and both crossings, outside CI) and `make corners` (the pvt run and
+doc/corners.rst).
 
 ## 2. Tools
 
@@ -38,11 +42,12 @@ The table lists where each part lives.
 
 | Folder          | Contents                                                                    |
 |-----------------|-----------------------------------------------------------------------------|
-| specs/          | device sizes of the OTA and its bias                                        |
+| specs/          | the designer's choices (stage.toml) and the sized OTA, bias and network (ota.toml, generated) |
 | data/gmid/      | generated gm/ID tables, committed with the command that made them           |
 | sursig/cells/   | the cells' devices and netlist writers                                      |
 | sursig/layout/  | the drawing primitives, their rules, and the row-and-channel assembler      |
-| sursig/checks/  | the guard-ring check                                                        |
+| sursig/sizing/  | the sizing tool: the specification, operating points from the tables, the sizing steps |
+| sursig/checks/  | the guard-ring check and check-prediction                                   |
 | sursig/gmid/    | the gm/ID sweeps and the table lookup                                       |
 | sursig/views/   | writers of documents and plots from runs and tables                         |
 | netlists/       | generated schematics, committed                                             |
