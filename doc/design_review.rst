@@ -43,8 +43,9 @@ that stands for it.
      - high
      - The OTA uses nfet L of 0.5 um or more and pfet L of 1 um in the gain and cascode roles
        (the input pair is at 0.35 um). ota_ac measures the gain at the common mode and at
-       +-0.4 V a side, and the least is 77.4 dB at ff_85 after extraction with wire resistance
-       (signoff run signoff/mdac_pvt.toml, doc/corners.rst).
+       +-0.4 V a side. For the sized OTA the least is 70.3 dB at ff_85 after extraction with wire
+       resistance (signoff run signoff/mdac_pvt.toml, doc/corners.rst), above the 66 dB row and
+       under the 73.5 dB that the 0.4 mV static budget needs (design review B9).
      - ota_ac through signoff/mdac.toml (row ota_dc_gain) and signoff/mdac_pvt.toml
        (doc/corners.rst). The settling split waits for the settle bench
        (``mdac:spec:settling_error``).
@@ -123,15 +124,15 @@ that stands for it.
        locked row.
      - Open: ``mdac:spec:residue_range``.
    * - B1
-     - The OTA's second pole, read where the open-loop phase reaches -135 degrees, is 74 to
-       123 MHz after extraction with wire resistance against the 155 MHz of the settling
-       budget, and the crossover at beta = 0.45 is 57 to 87 MHz against 70 MHz. The phase
-       margin there is 47 to 62 degrees (signoff run signoff/mdac_pvt.toml).
+     - The hand-sized OTA's second pole, read where the open-loop phase reaches -135 degrees,
+       was 74 to 123 MHz after extraction against the 155 MHz of the settling budget, and its
+       crossover at beta = 0.45 was 57 to 87 MHz against 70 MHz.
      - medium
-     - More current in the second stage raises the pole, but the OTA and bias already draw
-       0.71 to 0.74 mA of the 1.0 mA row (doc/corners.rst), which must also feed the
-       comparators and the CMFB. The trade goes to the sizing tool and the settle bench.
-     - doc/corners.rst. Open: ``sursig:sizing:*``.
+     - The sizing tool now sets the second stage from the second pole and the slew condition
+       (B7) at the settling corner. The sized OTA's second pole in ota_ac is 79 to 288 MHz, but
+       at 1.21 to 1.32 mA (doc/corners.rst), and its loop crossover in ota_loop falls 15 to
+       20 % after extraction (B9).
+     - doc/sizing.rst, doc/corners.rst. Open: ``sursig:sizing:current``.
    * - B2
      - The fold nodes sit low, so the folding sinks run near the edge of saturation with gm ro
        of 12.7 at tt_27, and only 74 % of the pair's current reaches the cascode.
@@ -281,3 +282,26 @@ that stands for it.
        accepts and which then adds no generator), integrates from 1 kHz, and reads the loop gain
        by Tian's method above the paths' corner.
      - tests/test_ota_loop_bench.py and ota_loop in signoff/mdac.toml.
+   * - B9
+     - Extraction with wire resistance costs the sized OTA far more than it cost the hand-sized
+       one. At tt_27 the supply falls from 1.402 mA on the schematic to 1.276 mA extracted, and
+       the gain at the common mode from 85.6 dB to 77.1 dB (ota_ac). The step error in ota_loop
+       rises from 0.32 mV to 2.39 mV and the crossover falls from 56.3 MHz to 47.3 MHz. The least
+       gain over every corner is 70.3 dB at ff_85 at +-0.4 V, under the 76 dB stretch row. The
+       extracted OTA has 17383 wiring resistors against 4401 before.
+     - high
+     - Not fixed. B4's current loss grows with the wider devices and longer straps, and the
+       wire that loses it is not found yet. The layout of the class-AB OTA must keep the supply
+       and mirror-source wiring short and wide, and the sizing should be checked against the
+       extracted penalty (design review C2).
+     - doc/corners.rst (signoff run signoff/mdac_pvt.toml). Open:
+       ``sursig:stretch:ota_dc_gain_stretch`` and the ota_loop stretch rows.
+   * - B10
+     - At ss_m40 and ss_m40_rclow the extracted sized OTA is far from its other corners: f_u
+       of 340 MHz, a loop crossover of 103 to 105 MHz, 146 to 149 uVrms of OTA noise and 6.0 to
+       9.5 mV of step error in ota_loop, while its operating-point checks pass. The sizing
+       tool predicted 76 mV of headroom for the sinks there, the least of any device.
+     - high
+     - Not analysed yet. A device leaving saturation under the wiring's drops at the cold slow
+       corner would fit, and it is the first thing to check with the class-AB OTA's layout.
+     - doc/corners.rst. Open: the ota_loop stretch rows.

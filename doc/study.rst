@@ -354,3 +354,107 @@ convention gives is 2 pi times larger. The report's Table 1 is therefore 2 pi lo
 in the OTA current that eq. 10 draws from it, which matches the report's own remark in
 section 5.2 that its total current looks suspiciously low. The test test_table1_gm_lacks_2_pi
 computes every value of this table.
+
+
+3. The OTA's trade
+------------------
+
+3.1 The sizing tool's design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make size`` sizes the OTA of the plan's current topology, a PMOS input pair folded into NMOS
+sinks with a class-A NMOS common-source second stage and Miller compensation, from the
+specification's limits and the choices of specs/stage.toml. doc/sizing.rst gives every budget,
+device and predicted figure. The tool counts each device's drain noise from the tables' gamma
+at its bias, sizes Cc so that the first stage takes what the second stage leaves of the OTA
+noise budget at ff_85, sizes the pair for the loop crossover at ss_85, and gives the second
+stage 1.3 times the first stage's slew rate on its load (design review B7).
+
+At the OTA noise aim of 95 uVrms at ff_85 this topology needs 1.91 mA for the OTA and its bias.
+The 0.85 mA budget cannot buy it, so the tool sized to the 103.9 uVrms that the input_noise row
+leaves beside the 60 uVrms sampled budget, where it needs 1.41 mA. The design in specs/ota.toml
+is that one, and it misses the 95 uVrms aim and the 0.85 mA budget.
+
+3.2 Noise against current
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the tool's design at each OTA noise budget at the specified settling, as
+``python -m sursig.views.trade`` printed it. Each row is a whole sizing, with Cc, the pair's
+and the second stage's currents, and every device resized. The first stage's noise factor N1
+stays near 3.2, because the NMOS sinks, whose gamma is 1.8 to 1.95 in the tables, carry
+twice the pair's current at a gm/ID of 9 S/A.
+
+========================  ==========================  ============  =======  ====
+OTA noise budget (uVrms)  Predicted at ff_85 (uVrms)  Current (mA)  Cc (pF)  N1
+========================  ==========================  ============  =======  ====
+85                        84.5                        2.67          5.16     3.20
+90                        90.2                        2.32          4.33     3.22
+95                        95.0                        1.91          3.51     3.20
+100                       100.0                       1.60          2.91     3.20
+104                       103.6                       1.44          2.58     3.20
+110                       110.7                       1.22          2.09     3.20
+120                       119.8                       1.01          1.63     3.14
+130                       130.5                       0.89          1.35     3.20
+========================  ==========================  ============  =======  ====
+
+The current falls roughly as the inverse square of the noise, since Cc falls with the noise
+power and the pair's gm and the second stage's slewing current both scale with Cc. The 0.85 mA
+budget is reached only above 130 uVrms, past the whole input_noise row. The figure below draws
+the same curve with the design's simulated points from ota_loop.
+
+.. figure:: plots/trade.png
+   :width: 80%
+
+   OTA and bias current against the OTA noise part at ff_85, made by
+   ``python -m sursig.views.trade --run build/signoff/mdac_pvt``.
+
+3.3 The design in simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below sets the tool's predictions beside ota_loop at the three CI corners, on the
+schematic (``signoff sim signoff/mdac.toml ota_loop --schematic``) and after extraction with
+wire resistance (the run ``signoff run signoff/mdac_pvt.toml`` that doc/corners.rst gives at every
+corner). The prediction holds the schematic within 3 % in noise and in crossover at tt_27, which is
+what ``make check-prediction`` judges.
+
+======  ==================  =======================  ===================  =================  ======================
+Corner  Tool noise (uVrms)  Extracted noise (uVrms)  Extracted step (mV)  Tool current (mA)  Extracted current (mA)
+======  ==================  =======================  ===================  =================  ======================
+tt_27   87.2                91.5                     2.39                 1.41               1.276
+ss_85   92.3                97.2                     2.60                 1.41               1.291
+ff_85   104.6               107.5                    2.29                 1.41               1.324
+======  ==================  =======================  ===================  =================  ======================
+
+At ff_85 the design's OTA part is 107.5 uVrms after extraction, 12.5 uVrms over the 95 uVrms
+aim, and with the 53.5 uVrms sampled part the input-referred total is 120.1 uVrms, 0.1 uVrms
+over the input_noise row, which stays open until the stage's noise bench judges it. On the schematic the step settles to 0.32, 0.62 and 0.71 mV at the three
+corners, and extraction adds 1.6 to 2.1 mV, while it takes 9 % of the current and 8.5 dB of
+gain at tt_27 (design review B9). The cold slow corners behave differently again (B10). The
+aim of 95 uVrms at ff_85 is not reached by this topology within any current that the stage
+row allows, and the class-AB second stage is the option that the plan keeps for it.
+
+3.4 Where the noise comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives each device group's share of the OTA cell's output noise power at tt_27.
+The ngspice column is the integrated noise of each device in the schematic ota_loop run, read
+by ``python -m sursig.views.noise_shares``. The tool's column counts the first stage's devices
+by gamma gm over the pair's gm and the second stage by the terms of the report's eq. 7, whose
+added 1 is given under other.
+
+===========  =======  ======
+Group        ngspice  Tool
+===========  =======  ======
+pair         11.3 %   11.9 %
+sinks        39.8 %   45.3 %
+top sources  10.5 %   10.0 %
+cascodes     1.6 %    none
+drivers      20.8 %   16.8 %
+loads        9.0 %    6.7 %
+nulling      7.0 %    none
+other        0.0 %    9.4 %
+===========  =======  ======
+
+The NMOS sinks give 40 % of the noise, as they did in the hand-sized OTA, and the second stage
+30 %. The tool counts each first-stage group within 6 points of its share and puts the nulling
+devices' 7 % under its eq. 7 term.
