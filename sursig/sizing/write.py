@@ -6,6 +6,7 @@ import textwrap
 from dataclasses import fields
 
 from sursig.cells.devices import Device
+from sursig.views.corners import rst_table as table
 
 GENERATOR = "make size"
 
@@ -58,14 +59,6 @@ def parameter_file(design) -> str:
 # ================================================================================================
 # Document
 # ================================================================================================
-
-def table(header: list[str], rows: list[list[str]]) -> list[str]:
-    widths = [max(len(row[index]) for row in [header] + rows) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    out = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    out += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return out + [rule, ""]
-
 
 def device_rows(design) -> list[list[str]]:
     nominal = design.nominal
