@@ -13,7 +13,6 @@ import pytest
 from sursig import params
 from sursig.cells import ota as ota_cell
 from sursig.cells.devices import Mos
-from sursig.layout import mos as layout_mos
 from sursig.layout.mos import END_LENGTH, STRIP_GAP, pair_diffusion, single_diffusion
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # network.py  planned capacitors and switches around the OTA
 # ------------------------------------------------------------------------------------------------
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 from sursig.cells.devices import Device, Mos, SizeError, read_params
 

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------------------------
 import argparse
 import math
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -16,8 +15,6 @@ RUNS   = "build/signoff"
 # ota_ac loads each output with this, and its f_u is read there.
 OTA_AC_LOAD_F = 2.7e-12
 SIM_LIMIT_S   = 1800
-
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 
 class PredictionCheckError(ValueError):
@@ -80,21 +77,16 @@ def predictions(figures) -> dict:
 
 def read_log(path: Path) -> dict:
     """Figures printed as name = number, in order, by name."""
-    if not path.is_file():
-        raise PredictionCheckError(f"{path}: run log not found")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise PredictionCheckError(f"{path}: {name} has no number: {text!r}") from None
-        if not math.isfinite(value):
-            raise PredictionCheckError(f"{path}: {name} is {text}")
-        found.setdefault(name, []).append(value)
+    from sursig.views.corners import CornerError, read_figures
+
+    try:
+        found = read_figures(path)
+    except CornerError as error:
+        raise PredictionCheckError(str(error)) from None
+    for name, values in found.items():
+        bad = [value for value in values if not math.isfinite(value)]
+        if bad:
+            raise PredictionCheckError(f"{path}: {name} is {bad[0]}")
     return found
 
 

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # operating.py  device operating points from the gm/ID tables
 # ------------------------------------------------------------------------------------------------
-import math
 from dataclasses import dataclass
 from functools import lru_cache
 
