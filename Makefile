@@ -7,13 +7,14 @@ PYTHON  := $(VENV)/bin/python
 RUN     := PYTHONPATH=$(CURDIR) $(PYTHON)
 SURSIG  := $(RUN) -m sursig.cli
 PARAMS  := specs/ota.toml
+CLASS_A := specs/ota_class_a.toml
 CELLS   := ota bias
 
-NETLISTS := $(CELLS:%=netlists/%.spice) netlists/network.spice
-GDS      := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=netlists/%.spice) netlists/network.spice netlists/ota_class_a.spice
+GDS      := $(CELLS:%=build/gds/%.gds) build/gds/ota_class_a.gds
 SOURCES  := $(shell find sursig -name '*.py') pyproject.toml
 
-.PHONY: design venv size netlist gds signoff pvt corners test check-guard check-prediction clean
+.PHONY: design venv size netlist gds signoff pvt corners parasitics test check-guard check-prediction clean
 
 # ---- environment ----
 venv: $(VENV)/.installed
@@ -33,17 +34,21 @@ size: | venv
 # signoff compares the two, so a stale committed netlist fails the run.
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: $(PARAMS) $(SOURCES) | venv
+# The class-A form is drawn and checked beside the chosen class-AB OTA.
+$(NETLISTS) &: $(PARAMS) $(CLASS_A) $(SOURCES) | venv
 	$(SURSIG) netlist --params $(PARAMS) --out netlists
+	$(SURSIG) netlist --params $(CLASS_A) --name ota_class_a --out netlists
 
-build/netlists/.built: $(PARAMS) $(SOURCES) | venv
+build/netlists/.built: $(PARAMS) $(CLASS_A) $(SOURCES) | venv
 	$(SURSIG) netlist --params $(PARAMS) --out build/netlists
+	$(SURSIG) netlist --params $(CLASS_A) --name ota_class_a --out build/netlists
 	touch $@
 
 gds: $(GDS)
 
-$(GDS) &: $(PARAMS) $(SOURCES) | venv
+$(GDS) &: $(PARAMS) $(CLASS_A) $(SOURCES) | venv
 	$(SURSIG) layout --params $(PARAMS) --out build/gds
+	$(SURSIG) layout --params $(CLASS_A) --name ota_class_a --out build/gds
 
 # ---- gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt at tt_27, ss_85, ff_85 and ss_m40 ----
 .PHONY: tables
@@ -68,6 +73,11 @@ signoff: build/netlists/.built gds
 
 pvt: build/netlists/.built gds
 	signoff run signoff/mdac_pvt.toml
+
+# The last section of doc/sizing.rst: the drawn OTA's wiring at the nets the sizing counts.
+parasitics: gds | venv
+	signoff extract signoff/mdac.toml ota
+	$(RUN) -m sursig.views.parasitics build/extracted/ota.spice --out doc/parasitics.rst
 
 corners: pvt
 	$(RUN) -m sursig.views.corners build/signoff/mdac_pvt --out doc/corners.rst

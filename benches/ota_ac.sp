@@ -4,7 +4,9 @@ ota_ac: open-loop gain, unity-gain frequency and phase margins of the OTA
 * ------------------------------------------------------------------------------------------------
 * The differential output is set by a servo through a 0.16 nHz low-pass, so .op lands on the
 * chosen output and .ac sees the open loop. The output common mode is held by an ideal loop on
-* cmc. The inputs are driven, so no node of the OTA is held only by capacitors.
+* cmc. The inputs are driven. The class-AB loads' coupled gates, held only by capacitors while
+* the refresh is open, have a noiseless 1 Gohm path to vbab. Below that path's corner, about
+* 70 Hz, the second stage works as class A, so the gain is read at 1 kHz.
 
 .param supply        = {vdd}
 .param output_cm     = 0.75
@@ -18,9 +20,17 @@ vss   vss   0  0
 iref  vdd   ibias  {ibias_ref}
 vp1   p1    0  0
 vp1b  p1_b  0  {supply}
+vp1e  p1e   0  0
+vp1eb p1e_b 0  {supply}
+vretp return_p 0 0
+vretn return_n 0 0
 
-xbias ibias vbp vbpc vbnc vdd vss bias
-xota  inp inn outp outn cmc vbp vbpc ibias vbnc p1 p1_b vdd vss ota
+xbias ibias vbp vbpc vbnc vbab vdd vss bias
+xota  inp inn outp outn cmc vbp vbpc ibias vbnc vbab p1 p1_b p1e p1e_b return_p return_n vdd vss ota
+
+* DC paths of the coupled gates
+rcoupled_p  xota.coupled_p  vbab  1g  noisy=0
+rcoupled_n  xota.coupled_n  vbab  1g  noisy=0
 
 * differential servo
 eerror  error  0  value = {v(outp) - v(outn) - target}
@@ -71,7 +81,7 @@ foreach swing 0 0.8 -0.8
   ac dec 20 1 10g
   let gain = vdb(outp, outn)
   let phase = 180/pi*cph(v(outp) - v(outn))
-  meas ac gain_dc find gain at = 10
+  meas ac gain_dc find gain at = 1k
   echo "dc_gain_db = $&gain_dc"
   if $swing = 0
     meas ac unity when gain = 0

@@ -2,12 +2,15 @@ ota_loop: noise, step settling and loop gain of the OTA in the amplification net
 * ------------------------------------------------------------------------------------------------
 * ota_loop.sp  OTA in the flip-around network, with a bench common-mode loop
 * ------------------------------------------------------------------------------------------------
-* The dc value of each source holds p2 with the DAC at VCM, for op, noise and ac. The waveforms
-* start the transient in p1 and close the DAC switches onto the references at 0.5 ns after the
-* sampling instant plus the decision time, a 0.8 V differential step.
+* The dc value of each source holds p2 with the DAC at VCM, for op, noise and ac. The transient
+* starts in p1 and runs two periods. The first p2 ends on a full-scale residue of -0.8 V, so the
+* p1 that follows must reset the OTA and refresh the class-AB loads from that state. The second
+* p2 steps the DAC by +0.8 V differential at 0.5 ns after the sampling instant plus the decision
+* time.
 * Each capacitor has a noiseless resistor of tau/C across it, in series with its voltage of p1,
 * so every node held by capacitors has a DC path that keeps the charge of p1, and the network's
-* ratios hold down to DC.
+* ratios hold down to DC. The coupled gates of the class-AB loads have a noiseless 1 Gohm path
+* to vbab for the same reason.
 
 .include ../netlists/network.spice
 
@@ -22,34 +25,77 @@ ota_loop: noise, step settling and loop gain of the OTA in the amplification net
 .param cmc_rest      = 0.9
 
 * clock, with each instant at the middle of its edge
-.param sampling      = 2n
-.param edge          = 0.1n
-.param reset_end     = {sampling + 0.2n}
-.param p2_start      = {sampling + 0.5n}
-.param dac_start     = {sampling + 0.5n + decision}
-.param hold          = 100n
+.param edge              = 0.1n
+.param period            = 50n
+.param half_period       = 25n
+.param p1_length         = 24.8n
+.param hold              = 100n
+.param previous_sampling = 2n
+.param sampling          = {previous_sampling + period}
 
-.csparam read_time      = {sampling + 25n}
-.csparam settled_time   = {sampling + hold}
-.csparam stage_over_dac = {(cs_units + cf_units)/cs_units}
+.param previous_reset    = {previous_sampling + 0.2n}
+.param previous_p2       = {previous_sampling + 0.5n}
+.param previous_dac      = {previous_sampling + 0.5n + decision}
+.param previous_end      = {previous_sampling + half_period}
+.param p1_start          = {sampling + 0.2n - p1_length}
+.param reset_end         = {sampling + 0.2n}
+.param p2_start          = {sampling + 0.5n}
+.param dac_start         = {sampling + 0.5n + decision}
 
-vdd    vdd    0  {supply}
-vss    vss    0  0
-iref   vdd    ibias  {ibias_ref}
-vcmi   cmi    0  {input_cm}
+.csparam previous_read   = {previous_end - edge/2}
+.csparam open_time       = {sampling + edge/2}
+.csparam p2_time         = {p2_start}
+.csparam read_time       = {sampling + half_period}
+.csparam settled_time    = {sampling + hold}
+.csparam stage_over_dac  = {(cs_units + cf_units)/cs_units}
 
-vp1    p1     0  dc 0         pwl(0 {supply} {reset_end - edge/2} {supply} {reset_end + edge/2} 0)
-vp1b   p1_b   0  dc {supply}  pwl(0 0 {reset_end - edge/2} 0 {reset_end + edge/2} {supply})
-vp2    p2     0  dc {supply}  pwl(0 0 {p2_start - edge/2} 0 {p2_start + edge/2} {supply})
-vp2b   p2_b   0  dc 0         pwl(0 {supply} {p2_start - edge/2} {supply} {p2_start + edge/2} 0)
-vp2d   p2d    0  dc {supply}  pwl(0 0 {dac_start - edge/2} 0 {dac_start + edge/2} {supply})
-vp2db  p2d_b  0  dc 0         pwl(0 {supply} {dac_start - edge/2} {supply} {dac_start + edge/2} 0)
-vdacp  dac_p  0  dc {output_cm} ac 0  pwl(0 {reference_n} 1 {reference_n})
-vdacn  dac_n  0  dc {output_cm}       pwl(0 {reference_p} 1 {reference_p})
+vdd    vdd       0  {supply}
+vss    vss       0  0
+iref   vdd       ibias  {ibias_ref}
+vcmi   cmi       0  {input_cm}
+vvcm   vcm       0  {output_cm}
+vretp  return_p  0  0
+vretn  return_n  0  0
+
+* clock phases, and DAC levels that swap at the start of p1 while the DAC switches are open
+vp1    p1     0  dc 0         pwl(0 {supply}
++                             {previous_reset - edge/2} {supply} {previous_reset + edge/2} 0
++                             {p1_start - edge/2} 0 {p1_start + edge/2} {supply}
++                             {reset_end - edge/2} {supply} {reset_end + edge/2} 0)
+vp1b   p1_b   0  dc {supply}  pwl(0 0
++                             {previous_reset - edge/2} 0 {previous_reset + edge/2} {supply}
++                             {p1_start - edge/2} {supply} {p1_start + edge/2} 0
++                             {reset_end - edge/2} 0 {reset_end + edge/2} {supply})
+vp1e   p1e    0  dc 0         pwl(0 {supply}
++                             {previous_sampling - edge/2} {supply} {previous_sampling + edge/2} 0
++                             {p1_start - edge/2} 0 {p1_start + edge/2} {supply}
++                             {sampling - edge/2} {supply} {sampling + edge/2} 0)
+vp1eb  p1e_b  0  dc {supply}  pwl(0 0
++                             {previous_sampling - edge/2} 0 {previous_sampling + edge/2} {supply}
++                             {p1_start - edge/2} {supply} {p1_start + edge/2} 0
++                             {sampling - edge/2} 0 {sampling + edge/2} {supply})
+vp2    p2     0  dc {supply}  pwl(0 0
++                             {previous_p2 - edge/2} 0 {previous_p2 + edge/2} {supply}
++                             {previous_end - edge/2} {supply} {previous_end + edge/2} 0
++                             {p2_start - edge/2} 0 {p2_start + edge/2} {supply})
+vp2b   p2_b   0  dc 0         pwl(0 {supply}
++                             {previous_p2 - edge/2} {supply} {previous_p2 + edge/2} 0
++                             {previous_end - edge/2} 0 {previous_end + edge/2} {supply}
++                             {p2_start - edge/2} {supply} {p2_start + edge/2} 0)
+vp2d   p2d    0  dc {supply}  pwl(0 0
++                             {previous_dac - edge/2} 0 {previous_dac + edge/2} {supply}
++                             {previous_end - edge/2} {supply} {previous_end + edge/2} 0
++                             {dac_start - edge/2} 0 {dac_start + edge/2} {supply})
+vp2db  p2d_b  0  dc 0         pwl(0 {supply}
++                             {previous_dac - edge/2} {supply} {previous_dac + edge/2} 0
++                             {previous_end - edge/2} 0 {previous_end + edge/2} {supply}
++                             {dac_start - edge/2} {supply} {dac_start + edge/2} 0)
+vdacp  dac_p  0  dc {output_cm} ac 0  pwl(0 {reference_p} {p1_start - edge/2} {reference_p} {p1_start + edge/2} {reference_n})
+vdacn  dac_n  0  dc {output_cm}       pwl(0 {reference_n} {p1_start - edge/2} {reference_n} {p1_start + edge/2} {reference_p})
 
 * Each half's summing node drives the OTA input that inverts its own output.
-xbias ibias vbp vbpc vbnc vdd vss bias
-xota  gate_n gate_p outp outn cmc vbp vbpc ibias vbnc p1 p1_b vdd vss ota
+xbias ibias vbp vbpc vbnc vbab vdd vss bias
+xota  gate_n gate_p outp outn cmc vbp vbpc ibias vbnc vbab p1 p1_b p1e p1e_b return_p return_n vdd vss ota
 
 * loop-gain probes
 vprobe_p  sum_p  gate_p  dc 0 ac 0
@@ -69,6 +115,17 @@ csense_n outn   sense  {csense}
 cload_p  outp   0      {cload}
 cload_n  outn   0      {cload}
 
+* sampling switches of p1
+* Ideal switches of 100 ohm stand in for the sampler, which is not built yet. Their p1 settles
+* the network to well under a microvolt, and they inject no charge.
+.model sampler_switch sw vt = {supply/2} vh = 0 ron = 100 roff = 1e12
+sbottom_cs_p  cs_p   vcm  p1   0  sampler_switch
+sbottom_cs_n  cs_n   vcm  p1   0  sampler_switch
+sbottom_cf_p  cf_p   vcm  p1   0  sampler_switch
+sbottom_cf_n  cf_n   vcm  p1   0  sampler_switch
+stop_p        sum_p  cmi  p1e  0  sampler_switch
+stop_n        sum_n  cmi  p1e  0  sampler_switch
+
 * flip-around and DAC transmission gates
 xflipn_p  cf_p  p2     outp   vss  sky130_fd_pr__nfet_01v8_lvt W={flip_n_w} L={flip_n_l} nf=1 m={flip_n_m} mult={flip_n_m}
 xflipp_p  cf_p  p2_b   outp   vdd  sky130_fd_pr__pfet_01v8_lvt W={flip_p_w} L={flip_p_l} nf=1 m={flip_p_m} mult={flip_p_m}
@@ -80,26 +137,33 @@ xdacn_n   cs_n  p2d    dac_n  vss  sky130_fd_pr__nfet_01v8_lvt W={flip_n_w} L={f
 xdacp_n   cs_n  p2d_b  dac_n  vdd  sky130_fd_pr__pfet_01v8_lvt W={flip_p_w} L={flip_p_l} nf=1 m={flip_p_m} mult={flip_p_m}
 
 * DC paths
-rcs_p     sum_p    cs_dc_p  {tau/cs_nominal}  noisy=0
-rcs_n     sum_n    cs_dc_n  {tau/cs_nominal}  noisy=0
-rcf_p     sum_p    cf_dc_p  {tau/cf_nominal}  noisy=0
-rcf_n     sum_n    cf_dc_n  {tau/cf_nominal}  noisy=0
-vcs_p     cs_dc_p  cs_p     {input_cm - output_cm}
-vcs_n     cs_dc_n  cs_n     {input_cm - output_cm}
-vcf_p     cf_dc_p  cf_p     {input_cm - output_cm}
-vcf_n     cf_dc_n  cf_n     {input_cm - output_cm}
-rcp_p     sum_p    cmi      {tau/cp}          noisy=0
-rcp_n     sum_n    cmi      {tau/cp}          noisy=0
-rsense_p  outp     sense    {tau/csense}      noisy=0
-rsense_n  outn     sense    {tau/csense}      noisy=0
+rcs_p       sum_p           cs_dc_p  {tau/cs_nominal}  noisy=0
+rcs_n       sum_n           cs_dc_n  {tau/cs_nominal}  noisy=0
+rcf_p       sum_p           cf_dc_p  {tau/cf_nominal}  noisy=0
+rcf_n       sum_n           cf_dc_n  {tau/cf_nominal}  noisy=0
+vcs_p       cs_dc_p         cs_p     {input_cm - output_cm}
+vcs_n       cs_dc_n         cs_n     {input_cm - output_cm}
+vcf_p       cf_dc_p         cf_p     {input_cm - output_cm}
+vcf_n       cf_dc_n         cf_n     {input_cm - output_cm}
+rcp_p       sum_p           cmi      {tau/cp}          noisy=0
+rcp_n       sum_n           cmi      {tau/cp}          noisy=0
+rsense_p    outp            sense    {tau/csense}      noisy=0
+rsense_n    outn            sense    {tau/csense}      noisy=0
+rcoupled_p  xota.coupled_p  vbab     1g                noisy=0
+rcoupled_n  xota.coupled_n  vbab     1g                noisy=0
 
 * common-mode loop
-* Keep cm_gain near 1: at 20 the common mode oscillates in the transient. The integrator of
-* time constant cm_time leaks below 160 Hz, to a DC gain of 1000.
+* Keep cm_gain near 1: at 10 the common mode oscillates in the transient at ss_m40. The
+* integrator of time constant cm_time leaks below 160 Hz, to a DC gain of 1000.
 ecm   cmc     0  value = {max(0, min(supply, cmc_rest + v(cmhold) - cm_gain*(v(sense) - output_cm)))}
 gcm   cmhold  0  value = {(v(sense) - output_cm)*1n/cm_time}
 ccm   cmhold  0  1n
 rcm   cmhold  0  1meg  noisy=0
+
+* solver
+* Use KLU, which cuts this bench's run on the extracted netlists to about a third. ngspice's
+* noise analysis does not support KLU, so the control block switches to Sparse for it alone.
+.options klu
 
 .control
 set num_threads = 1
@@ -131,6 +195,8 @@ echo "supply_ma = $&supply"
 
 * OTA noise from 1 kHz to 100 GHz, less the switches' share, over the stage gain
 * The stage gain is the DAC's gain at 1 kHz times (Cs + Cf)/Cs.
+reset
+option sparse
 alter vdacp acmag = 1
 noise v(outp, outn) vdacp dec 10 1k 100g 1
 setplot previous
@@ -142,6 +208,8 @@ let switches = "onoise_total.m.xflipn_p.msky130_fd_pr__nfet_01v8_lvt"^2 + "onois
 +            + "onoise_total.m.xflipp_p.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise_total.m.xflipp_n.msky130_fd_pr__pfet_01v8_lvt"^2
 +            + "onoise_total.m.xdacn_p.msky130_fd_pr__nfet_01v8_lvt"^2  + "onoise_total.m.xdacn_n.msky130_fd_pr__nfet_01v8_lvt"^2
 +            + "onoise_total.m.xdacp_p.msky130_fd_pr__pfet_01v8_lvt"^2  + "onoise_total.m.xdacp_n.msky130_fd_pr__pfet_01v8_lvt"^2
++            + onoise_total_sbottom_cs_p^2 + onoise_total_sbottom_cs_n^2 + onoise_total_sbottom_cf_p^2
++            + onoise_total_sbottom_cf_n^2 + onoise_total_stop_p^2 + onoise_total_stop_n^2
 let output_noise = onoise_total*1e6
 let switch_noise = sqrt(switches)*1e6
 let ota_noise    = sqrt(onoise_total^2 - switches)/$gain*1e6
@@ -150,6 +218,8 @@ echo "switch_noise_uvrms = $&switch_noise"
 echo "ota_noise_uvrms = $&ota_noise"
 
 * loop gain by Tian's method: voltage injection, then current injection
+reset
+option klu
 alter vdacp acmag = 0
 alter vprobe_p acmag = 1
 alter vprobe_n acmag = 1
@@ -174,18 +244,71 @@ let pm = 180 + phase_crossover
 echo "crossover_mhz = $&crossover_mhz"
 echo "pm_deg = $&pm"
 
-* step, read 25 ns after the sampling instant and again after a hold to 100 ns, still in p2
-* A 100 ps step agrees within 10 uV with a 10 ps step at reltol 1e-5.
+* previous period, p1, then the step, read 25 ns after the sampling instant and again 100 ns
+* after it, still in p2
+* A 50 ps step moves step_error_mv by about 1 uV from the 100 ps step, on the schematic and on
+* the extracted netlists at tt_27.
 let stop = settled_time + 1e-9
 tran 100p $&stop
-let residue = v(outp) - v(outn)
+let residue   = v(outp) - v(outn)
+let common    = (v(outp) + v(outn))/2 - 0.75
+let excursion = abs(common)
+let coupled   = v(xota.coupled_p) - v(xota.coupled_n)
+let first     = v(xota.first_p) - v(xota.first_n)
 meas tran early find residue at = $&read_time
 meas tran settled find residue at = $&settled_time
 let step_error = abs(early - settled)*1000
 echo "step_error_mv = $&step_error"
 
+* largest error from the read on, which a ringing residue can hide from the single read
+let deviation = abs(residue - settled)
+meas tran step_peak max deviation from = $&read_time to = $&settled_time
+let step_peak_mv = step_peak*1000
+echo "step_peak_mv = $&step_peak_mv"
+
+* previous residue, which must reach -0.8 V within 20 mV
+meas tran previous_residue find residue at = $&previous_read
+echo "previous_residue_v = $&previous_residue"
+if abs(previous_residue + 0.8) > 0.02
+  echo "residue check failed: previous residue $&previous_residue V is more than 20 mV from -0.8 V"
+  let failures = failures + 1
+end
+
+* second-stage current of each side, at the end of the previous p2 and at the read
+meas tran previous_p find i(vretp) at = $&previous_read
+meas tran previous_n find i(vretn) at = $&previous_read
+meas tran read_p find i(vretp) at = $&read_time
+meas tran read_n find i(vretn) at = $&read_time
+let second_previous_p = previous_p*1e6
+let second_previous_n = previous_n*1e6
+let second_p          = read_p*1e6
+let second_n          = read_n*1e6
+echo "second_prev_p_ua = $&second_previous_p"
+echo "second_prev_n_ua = $&second_previous_n"
+echo "second_p_ua = $&second_p"
+echo "second_n_ua = $&second_n"
+
+* output common mode at the read and its largest excursion in the measured p2
+meas tran read_cm find common at = $&read_time
+meas tran cm_peak max excursion from = $&p2_time to = $&settled_time
+let output_cm    = read_cm*1000
+let cm_excursion = cm_peak*1000
+echo "output_cm_mv = $&output_cm"
+echo "cm_excursion_mv = $&cm_excursion"
+
+* differential voltages that the reset and the refresh leave when p1e has fallen
+meas tran refresh_offset find coupled at = $&open_time
+meas tran reset_output find residue at = $&open_time
+meas tran reset_first find first at = $&open_time
+let refresh_offset_mv = refresh_offset*1000
+let reset_output_mv   = reset_output*1000
+let reset_first_mv    = reset_first*1000
+echo "refresh_offset_mv = $&refresh_offset_mv"
+echo "reset_output_mv = $&reset_output_mv"
+echo "reset_first_mv = $&reset_first_mv"
+
 if failures > 0
-  echo "ota_loop: $&failures operating-point check(s) failed"
+  echo "ota_loop: $&failures check(s) failed"
   quit 1
 end
 .endc

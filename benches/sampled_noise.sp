@@ -24,9 +24,13 @@ iref  vdd   ibias  {ibias_ref}
 vcmi  cmi   0  {input_cm}
 vp1   p1    0  {supply}
 vp1b  p1_b  0  0
+vp1e  p1e   0  {supply}
+vp1eb p1e_b 0  0
+vretp return_p 0 0
+vretn return_n 0 0
 
-xbias ibias vbp vbpc vbnc vdd vss bias
-xota  ota_n ota_p outp outn cmc vbp vbpc ibias vbnc p1 p1_b vdd vss ota
+xbias ibias vbp vbpc vbnc vbab vdd vss bias
+xota  ota_n ota_p outp outn cmc vbp vbpc ibias vbnc vbab p1 p1_b p1e p1e_b return_p return_n vdd vss ota
 
 * input at VCM and the sampling switches, gates boosted to VIN + VDD
 vin_p      in_p      0        dc {output_cm} ac 1

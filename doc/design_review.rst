@@ -6,7 +6,9 @@ Design-review findings
 
 This table holds the findings of the design review of the plan (R1 to R13), the cases of the
 second review of the plan (S1 and S2), the findings of the first build's review (M and N
-rows, numbered as in that review), and the findings made while building the cells (B1 onward).
+rows, numbered as in that review), the cases of the class-AB plan's review (C1 to C3), the
+findings of one reviewer's read of the class-AB OTA (V1 to V8), and the findings made while
+building the cells (B1 onward).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row whose part is not built yet names the open item in signoff/pending
 that stands for it.
@@ -290,18 +292,229 @@ that stands for it.
        gain over every corner is 70.3 dB at ff_85 at +-0.4 V, under the 76 dB stretch row. The
        extracted OTA has 17383 wiring resistors against 4401 before.
      - high
-     - Not fixed. B4's current loss grows with the wider devices and longer straps, and the
-       wire that loses it is not found yet. The layout of the class-AB OTA must keep the supply
-       and mirror-source wiring short and wide, and the sizing should be checked against the
-       extracted penalty (design review C2).
-     - doc/corners.rst (signoff run signoff/mdac_pvt.toml). Open:
-       ``sursig:stretch:ota_dc_gain_stretch`` and the ota_loop stretch rows.
+     - Found and fixed in the class-AB OTA's layout. In the extracted operating point each
+       mirror's source sat off its rail, the tail 9.4 mV below vdd and the sinks 6.2 mV above
+       vss, because each wide finger's source current crossed its li1 strip and then a
+       single-cut column and a 0.8 um trunk. Sources on a supply now join their row's tap
+       through met1 as wide as the device, each tap strip carries a 2 um met3 rail, and met4
+       straps join the rails to the supply trunks. At tt_27 the extracted supply is now within
+       0.4 % of the schematic and the gain within 2.1 dB, most of which is capacitance on the
+       coupled nodes (signoff sim ota_ac, schematic against extracted, on the layout of that
+       change).
+     - signoff run signoff/mdac.toml (ota_ac supply and gain) and doc/corners.rst. The gain at
+       +-0.4 V at ff_85 stays open: ``sursig:stretch:ota_dc_gain_stretch``.
    * - B10
      - At ss_m40 and ss_m40_rclow the extracted sized OTA is far from its other corners: f_u
        of 340 MHz, a loop crossover of 103 to 105 MHz, 146 to 149 uVrms of OTA noise and 6.0 to
        9.5 mV of step error in ota_loop, while its operating-point checks pass. The sizing
        tool predicted 76 mV of headroom for the sinks there, the least of any device.
      - high
-     - Not analysed yet. A device leaving saturation under the wiring's drops at the cold slow
-       corner would fit, and it is the first thing to check with the class-AB OTA's layout.
-     - doc/corners.rst. Open: the ota_loop stretch rows.
+     - Explained by B12. The nulling device, an nfet in triode with its gate at vdd and its source
+       at the first-stage output, has a resistance that the tool now predicts at each corner: at
+       ss_m40 its threshold with the body effect is near 0.8 V, so its resistance is several
+       times the nominal one and the left-half-plane zero falls under the loop crossover, which
+       gives the loop a shelf, the high crossover and the slow settling. The class-A form keeps
+       that nulling device and is not chosen. The class-AB form biases its nulling devices by a
+       twin (B12), and its ss_m40 ota_loop run gives 87.1 uVrms, 67.3 MHz and 0.06 mV on the
+       schematic.
+     - doc/corners.rst (ss_m40 and ss_m40_rclow).
+   * - B11
+     - The class-AB second stage replaces the class-A one as the plan's OTA (architecture section
+       2.4). Each PMOS load's gate is coupled to its side's first-stage output by a MiM
+       capacitor and refreshed to vbab in p1 by a transmission gate on p1e, the first stage folds
+       half the pair's current, and the driver's sources are brought out as return_p and
+       return_n. The sizing tool sizes both forms to the same budgets and ranks them: at the
+       95 uVrms aim the class-A form needs 1.83 mA and the class-AB form 0.90 mA, and within the
+       0.85 mA budget the class-AB form reaches 97.2 uVrms at ff_85 by the tool's count and the
+       class-A form 103.9 uVrms at 1.41 mA.
+     - high
+     - The change had one reviewer's read, whose findings are rows V1 onward. Both forms are
+       drawn and pass DRC, LVS and rc extraction (cells ota and ota_class_a).
+     - doc/sizing.rst section 2, signoff run signoff/mdac.toml (drc, lvs, pex of ota, bias and
+       ota_class_a), doc/study.rst section 3.
+   * - C1
+     - After a full-scale residue the p1 reset must restore the outputs and the first-stage
+       outputs before the refresh opens on p1e, or the refresh stores the displacement. The first
+       ota_loop with a previous period at -0.8 V found the 2 um reset gates left -91, -179, -17
+       and -325 mV on the outputs and 16 to 54 mV on the first-stage outputs at the sampling
+       instant at tt_27, ss_85, ff_85 and ss_m40 (schematic). At ss_m40 the output gate's nfet
+       is off and its pfet has about 57 mV of overdrive.
+     - high
+     - The reset gates are 8 fingers of 5 um (nfet 0.15 um, pfet 0.35 um long). After
+       extraction the outputs are within 0.1 mV and the first-stage outputs within 1.6 mV at the
+       sampling instant at the CI corners, and each side's second-stage current after the
+       previous residue is 118 to 147 uA, so neither side starves. The refresh opens on p1e,
+       0.2 ns before the reset releases. ota_refresh starts each coupled gate 0.3 V from its
+       bias and reads 0.70 to 1.71 mV at the end of p1 at the CI corners (stretch row 2 mV);
+       doc/corners.rst gives ss_m40.
+     - ota_loop (reset_output_mv, reset_first_mv, second_p_ua and second_n_ua) and ota_refresh
+       in signoff/mdac.toml and signoff/mdac_pvt.toml, tests/test_ota_loop_bench.py and
+       tests/test_ota_refresh_bench.py.
+   * - C2
+     - The best exploratory point settled to 0.82 mV at ss_85 on the schematic, and extraction
+       cost the first OTA 0.3 to 1 mV of step error.
+     - high
+     - Measured on the class-AB OTA's extraction: the step error is 1.01, 0.80 and 0.90 mV on
+       the schematic and 0.64, 2.09 and 0.18 mV extracted at tt_27, ss_85 and ff_85, a penalty
+       of -0.4 to +1.3 mV that does not follow the layout but the common-mode loop (B17). The
+       sizing's settling model is held to the dynamic budget at ss_85, and the step aim is open
+       until the CMFB of the next issue replaces the bench's common-mode loop. The class-AB
+       load's quiescent current is now predicted with its channel-length modulation against
+       its refresh diode, 120 uA at tt_27 against 126 to 154 uA after the step in ota_loop.
+     - signoff run signoff/mdac.toml (ota_loop). Open: ``sursig:sizing:ota_loop_step``.
+   * - C3
+     - Below the corner of a DC path on the coupled nodes the second stage works as class A,
+       so a gain read at 1 Hz is 3 to 5 dB low.
+     - medium
+     - ota_ac gives each coupled node a noiseless 1 Gohm path to vbab (a corner near 70 Hz) and
+       reads dc_gain_db at 1 kHz, as its header says.
+     - ota_ac in signoff/mdac.toml; tests/test_ota_ac_bench.py.
+   * - B12
+     - The class-A nulling device's resistance spreads by a factor of about 8 over the corners
+       (R gm2 of 1.17 at ff_85, 2.0 at tt_27, 2.64 at ss_85 and 8.9 at ss_m40 by the tool), so
+       no size keeps its zero away from the crossover everywhere. A class-AB design with that
+       device gave 5.3 mV of step error at ss_85 after extraction with 85 degrees of phase
+       margin, the zero under the crossover.
+     - high
+     - The class-AB nulling devices' gate is one twin's VGS above a replica of the driver. The
+       twin has the nulling devices' length and runs at 2 uA/um from a weakly inverted pfet
+       mirror, so R gm2 follows the second stage, and the tool places the zero at 3 times
+       1/gm2: 83 to 105 MHz at every corner it sizes for. The pfet that feeds the twin keeps
+       64 mV of headroom at ss_m40.
+     - sursig/predict.py (zero and third pole at every corner), make check-prediction
+       (f_u and loop_crossover), ota_loop at every corner of doc/corners.rst.
+   * - B13
+     - The tables' least VDS is 50 mV, two thermal voltages, so a triode device's gds there is
+       several times under its conductance at VDS = 0. Taking gm + gmbs in saturation instead,
+       which holds for long channels, gave 1.48 mS for a nulling device whose ngspice gds was
+       0.647 mS at L = 0.15 um.
+     - medium
+     - sursig.sizing.operating.channel_conductance_w fits the drain current through the origin
+       to the two lowest VDS nodes, which gives 0.588 mS there.
+     - tests/test_sizing.py (test_channel_conductance_against_ngspice, within 15 %).
+   * - B14
+     - Wider refresh gates recover a displaced coupled gate faster but kick it when they open:
+       with 40 um pfets the coupled gates jumped 74 mV and the first-stage outputs 42 mV at
+       p1e's fall at ff_85, and the step error rose to 2.7 and 2.9 mV at tt_27 and ff_85
+       (schematic).
+     - medium
+     - The refresh gates are 8 um (nfet) and 16 um (pfet), which recover a 0.3 V displacement to
+       7.2 mV at ss_m40 on the schematic and kick far less. Half-size dummies on the coupled
+       gates would cancel the pfet's charge and are not tried yet.
+     - ota_refresh and ota_loop (refresh_offset_mv) in both runs.
+   * - B15
+     - The OTA and bias current is judged per part, and the bias cell's single-finger reference
+       diode sets the sinks' and the load's mirrors. A 40-sample mismatch run of ota_ac at
+       tt_27 on the schematic gave 0.715 to 0.913 mA, a sigma of 36.3 uA about 0.807 mA, and on
+       an earlier sizing the reference diode alone gave 32.6 uA of a 35.6 uA sigma.
+     - high
+     - Not fixed. The reference's area is set by the 10 uA reference current, the sinks' length
+       and their gm/ID, so halving its sigma needs four times that area: a 40 uA reference
+       (30 uA more) or sinks twice as long (0.03 mA more by the tool). At 3 sigma the OTA and
+       bias reach about 0.92 mA, which still leaves 0.08 mA of the stage_current row for the
+       rest of the stage.
+     - signoff sim signoff/mdac.toml ota_ac --schematic --samples 40. Open:
+       ``sursig:sizing:current_spread``.
+   * - B16
+     - Per part, the step error and phase margin spread widely: a 40-sample mismatch run of
+       ota_loop at tt_27 on the schematic gave 0.06 to 2.77 mV (sigma 0.48 mV) and 57 to 84
+       degrees. The twin and the replica are single small devices, and a few millivolts between
+       their VGS and the nulling devices' moves the zero.
+     - high
+     - Not fixed. Larger twin and replica devices on a larger bias current would tighten the
+       zero, at a cost in current that the budget does not leave yet.
+     - signoff sim signoff/mdac.toml ota_loop --schematic --samples 40. Open:
+       ``sursig:sizing:ota_loop_step``.
+   * - B17
+     - With the first stage folding half the pair's current, its two sides slew at different
+       rates and the output common mode moves 38 to 50 mV during the step. The common-mode loop
+       acts on the top sources, which also carry the slower side's slewing current, so its
+       correction becomes a differential error: with the bench's behavioural loop at gains of
+       1, 2 and 4 the step error at the CI corners ranged from 0.18 to 7.6 mV on the schematic.
+     - high
+     - Carried to the CMFB, which is designed with this OTA (M10): its loop, its damping and
+       the path by which the common mode becomes a differential error. A fold share of 0.75
+       halves the common-mode slew but costs 0.98 mA by the tool.
+     - ota_loop (cm_excursion_mv, output_cm_mv). Open: ``sursig:sizing:ota_loop_step``.
+   * - V1
+     - The folding current is the sinks' current less half the tail's, a small difference of two
+       large mirrored currents. The tool predicts 77.5 uA at every corner, but the sinks sit at
+       a VDS of 0.31 V against their reference diode's 0.69 V, so ngspice gives 53.5 to 71.9 uA,
+       and its mismatch sigma is 6.4 to 7.2 uA. In the step the side that takes the whole tail
+       drives its fold node out of saturation for about half the window. Over 59 to 60
+       mismatch runs of ota_loop a side, the step error's mean was 0.90, 0.99 and 1.38 mV at
+       tt_27, ss_85 and ff_85, and 35 to 45 % of runs exceeded 1.0 mV (reviewer's runs).
+     - high
+     - Not fixed in this design. The tool must compute each mirrored current at its own VDS
+       and size the sinks for the planned folding current, and the settling budget must count
+       the fold node's recovery and hold at 3 sigma. Three more sink fingers (+60 uA) brought
+       ff_85's largest error from 5.0 to 2.8 mV in the reviewer's runs, so current alone does
+       not close it.
+     - Open: ``sursig:sizing:fold_current`` and ``sursig:sizing:ota_loop_step``.
+   * - V2
+     - cmc to the output common mode does not invert: with cmc held at 0.8790, 0.8797 and
+       0.8804 V in ota_ac at tt_27 the output common mode was 0.017, 0.162 and 1.49 V. A
+       passive switched-capacitor CMFB that makes cmc follow the output common mode is
+       positive feedback and latches. cmc's DC range is 0.678 to 1.069 V over the corners, and
+       the top sources keep 86 mV of headroom at ss_m40, 3 mV during the step there.
+     - high
+     - For the CMFB, designed with this OTA: an inverting stage between the sensing network and
+       cmc (as M10 found), with its crossover near half the differential loop's. The benches'
+       behavioural loop is inverting and cannot show this.
+     - Open: the CMFB in ``sursig:cells:*``.
+   * - V3
+     - The nulling devices sit 19 to 48 mV under their threshold, so their resistance is
+       exponential in any voltage error. ngspice gives R gm2 of 1.58 to 2.89 against the tool's
+       2.21 to 3.22, because the twin at 0.65 V of VDS has a lower threshold than the nulling
+       devices at zero VDS, and the twin's feed delivers 3.1 to 6.1 uA instead of 4.4 uA. With
+       mismatch the sigma of R gm2 is 0.4 to 0.57, and the phase margin follows it (57.6 to
+       77.2 degrees at ff_85, 2 % of runs under 60).
+     - medium
+     - Not fixed. A higher twin density, multi-finger twin and replica devices interleaved with
+       the nulling devices and drivers, and a longer or cascoded feed would each tighten it.
+       check-prediction holds the effect through f_u and the loop crossover.
+     - make check-prediction. Open: ``sursig:sizing:ota_loop_step``.
+   * - V4
+     - The nulling devices give 10 to 13 % of the output noise power (ngspice, tt_27, ff_85 and
+       ss_m40), which the tool's second-stage factor leaves out, and at ss_m40 the tool predicts
+       64.6 uVrms against 87.1 uVrms simulated.
+     - medium
+     - Not fixed. The nulling resistance's 4kTR belongs in the second stage's noise factor.
+       ff_85 is still the noisiest corner in simulation.
+     - doc/study.rst section 3.5 and doc/corners.rst.
+   * - V5
+     - ota_refresh displaces the two coupled gates in opposite directions and reads them against
+       a vbab that moves with them. Displaced together by 0.3 V, they are left 44 to 242 mV
+       from the operating point's vbab after one p1, because mirror_vbab's 10 uA discharges
+       about 2.8 pF. At ss_m40 vbab sits at 0.72 V, where the refresh nfet is off and the pfet
+       has about 4 mV of overdrive. From a VDD ramp with the clock running nothing latches, and
+       the residue is valid after 5 periods at tt_27 and ff_85 and 9 at ss_m40.
+     - medium
+     - Not fixed. The refresh bench needs common-mode cases against the operating point's vbab
+       and a stated count of periods for recovery, and the start-up ramp of the CMFB issue will
+       carry it.
+     - Open: ``sursig:sizing:ota_refresh_error``.
+   * - V6
+     - The supply's mismatch sigma is 33 to 36 uA over the reviewer's runs, and at ff_85, where
+       the mean is 0.839 mA, 35 % of runs exceed the 0.85 mA budget (largest 0.94 mA).
+     - high
+     - The same cause and the same open item as B15.
+     - Open: ``sursig:sizing:current_spread``.
+   * - V7
+     - When p1e falls, the refresh gates' charge kicks vbab by 112 mV at tt_27 and 305 mV at
+       ff_85 and the coupled gates by 8 and 28 mV, so the second stage's quiescent current at
+       the read is 7 to 12 % under its p1 value. ota_ac and ota_loop compute their operating
+       point, loop gain and noise with the coupled gates at vbab, and so use the p1 value.
+     - low
+     - Noted. The quiescent current's mismatch sigma is about 6 % and nothing runs away.
+       Half-size dummy gates on the coupled gates (B14) would cut the kick.
+     - ota_loop (second_p_ua and second_n_ua, read in p2).
+   * - V8
+     - ota_loop reads one instant of a residue that still rings, so a corner's figure can fall on
+       a zero crossing (ss_m40's 0.06 mV has a 0.29 mV peak after the read), and it runs
+       without mismatch, with an ideal inverting common-mode loop and ideal sampling switches.
+     - medium
+     - ota_loop prints step_peak_mv, the largest deviation from the read to the settled value,
+       beside step_error_mv. The mismatch run of ota_loop is in doc/study.rst section 3.6, and
+       the real CMFB and sampler replace the bench's elements when they are built.
+     - ota_loop in both runs. Open: ``sursig:sizing:ota_loop_step``.

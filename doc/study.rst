@@ -359,81 +359,114 @@ computes every value of this table.
 3. The OTA's trade
 ------------------
 
-3.1 The sizing tool's design
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.1 Two forms of the OTA
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make size`` sizes the OTA of the plan's current topology, a PMOS input pair folded into NMOS
-sinks with a class-A NMOS common-source second stage and Miller compensation, from the
-specification's limits and the choices of specs/stage.toml. doc/sizing.rst gives every budget,
-device and predicted figure. The tool counts each device's drain noise from the tables' gamma
-at its bias, sizes Cc so that the first stage takes what the second stage leaves of the OTA
-noise budget at ff_85, sizes the pair for the loop crossover at ss_85, and gives the second
-stage 1.3 times the first stage's slew rate on its load (design review B7).
+``make size`` sizes two forms of the two-stage folded-cascode Miller OTA from the
+specification's limits and the choices of specs/stage.toml, and doc/sizing.rst gives every
+budget, device and predicted figure of both. The class-A form has an NMOS common-source
+second stage with a PMOS current-source load, and its load must carry 1.3 times the first
+stage's slew rate on the load and Cc (design review B7). In the class-AB form each load's gate
+is coupled to its side's first-stage output and refreshed to vbab in p1, so the push-pull load
+carries the rising output, the second stage needs only the gm of its second pole, and the
+first stage may fold half the pair's current (design review B11). The tool counts every
+device's drain noise from the tables' gamma at its bias, sizes Cc so that the first stage takes
+what the second leaves of the OTA noise budget at ff_85, and sizes the pair for the loop
+crossover at ss_85.
 
-At the OTA noise aim of 95 uVrms at ff_85 this topology needs 1.91 mA for the OTA and its bias.
-The 0.85 mA budget cannot buy it, so the tool sized to the 103.9 uVrms that the input_noise row
-leaves beside the 60 uVrms sampled budget, where it needs 1.41 mA. The design in specs/ota.toml
-is that one, and it misses the 95 uVrms aim and the 0.85 mA budget.
+The table below gives the two forms at the 95 uVrms aim and within the 0.85 mA budget, as the
+tool sized them.
+
+=====================  ================  ==============================  ============================
+Form                   Current at 95 uV  OTA noise within 0.85 mA        Least gain at +-0.4 V (dB)
+=====================  ================  ==============================  ============================
+Class-A second stage   1.83 mA           103.9 uVrms, at 1.41 mA         75.5
+Class-AB second stage  0.90 mA           97.2 uVrms, at 0.838 mA         78.0
+=====================  ================  ==============================  ============================
+
+The class-AB form ranks first and is the design in specs/ota.toml. The tool's OTA noise is
+its own count at ff_85; the simulated part is lower (section 3.3).
 
 3.2 Noise against current
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below gives the tool's design at each OTA noise budget at the specified settling, as
-``python -m sursig.views.trade`` printed it. Each row is a whole sizing, with Cc, the pair's
-and the second stage's currents, and every device resized. The first stage's noise factor N1
-stays near 3.2, because the NMOS sinks, whose gamma is 1.8 to 1.95 in the tables, carry
-twice the pair's current at a gm/ID of 9 S/A.
-
-========================  ==========================  ============  =======  ====
-OTA noise budget (uVrms)  Predicted at ff_85 (uVrms)  Current (mA)  Cc (pF)  N1
-========================  ==========================  ============  =======  ====
-85                        84.5                        2.67          5.16     3.20
-90                        90.2                        2.32          4.33     3.22
-95                        95.0                        1.91          3.51     3.20
-100                       100.0                       1.60          2.91     3.20
-104                       103.6                       1.44          2.58     3.20
-110                       110.7                       1.22          2.09     3.20
-120                       119.8                       1.01          1.63     3.14
-130                       130.5                       0.89          1.35     3.20
-========================  ==========================  ============  =======  ====
-
-The current falls roughly as the inverse square of the noise, since Cc falls with the noise
-power and the pair's gm and the second stage's slewing current both scale with Cc. The 0.85 mA
-budget is reached only above 130 uVrms, past the whole input_noise row. The figure below draws
-the same curve with the design's simulated points from ota_loop.
+The figure below draws each form's current against the OTA noise part at the noise corner, each
+point a whole sizing at that noise budget, from ``python -m sursig.views.trade``. The class-A
+current falls roughly as the inverse square of the noise, since Cc falls with the noise power
+and the pair's gm and the second stage's slewing current both scale with Cc. The class-AB
+current is about half of it at every budget, because its second stage no longer carries the
+slewing current.
 
 .. figure:: plots/trade.png
    :width: 80%
 
-   OTA and bias current against the OTA noise part at ff_85, made by
-   ``python -m sursig.views.trade --run build/signoff/mdac_pvt``.
+   OTA and bias current against the OTA noise part at ff_85 for both forms, made by
+   ``python -m sursig.views.trade``.
 
-3.3 The design in simulation
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.3 The chosen design in simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below sets the tool's predictions beside ota_loop at the three CI corners, on the
-schematic (``signoff sim signoff/mdac.toml ota_loop --schematic``) and after extraction with
-wire resistance (the run ``signoff run signoff/mdac_pvt.toml`` that doc/corners.rst gives at every
-corner). The prediction holds the schematic within 3 % in noise and in crossover at tt_27, which is
-what ``make check-prediction`` judges.
+The table below sets ota_loop on the schematic (``signoff sim signoff/mdac.toml ota_loop
+--schematic``, and the same on signoff/mdac_pvt.toml at ss_m40) beside the extracted run of
+``signoff run signoff/mdac.toml``, with wire resistance. ota_loop runs a period that ends at the
+opposite full-scale residue, a full p1 with the reset and the refresh, and the measured 0.8 V
+step, with the bench's behavioural common-mode loop.
 
-======  ==================  =======================  ===================  =================  ======================
-Corner  Tool noise (uVrms)  Extracted noise (uVrms)  Extracted step (mV)  Tool current (mA)  Extracted current (mA)
-======  ==================  =======================  ===================  =================  ======================
-tt_27   87.2                91.5                     2.39                 1.41               1.276
-ss_85   92.3                97.2                     2.60                 1.41               1.291
-ff_85   104.6               107.5                    2.29                 1.41               1.324
-======  ==================  =======================  ===================  =================  ======================
+======  ================  =================  ===============  ================  =============  =================
+Corner  Noise, schematic  Noise, extracted   Step, schematic  Step, extracted   PM, extracted  Supply, extracted
+======  ================  =================  ===============  ================  =============  =================
+tt_27   80.2 uVrms        84.0 uVrms         1.01 mV          0.64 mV           70 deg         0.804 mA
+ss_85   85.0 uVrms        88.4 uVrms         0.80 mV          2.09 mV           68 deg         0.811 mA
+ff_85   91.2 uVrms        94.5 uVrms         0.90 mV          0.18 mV           67 deg         0.838 mA
+======  ================  =================  ===============  ================  =============  =================
 
-At ff_85 the design's OTA part is 107.5 uVrms after extraction, 12.5 uVrms over the 95 uVrms
-aim, and with the 53.5 uVrms sampled part the input-referred total is 120.1 uVrms, 0.1 uVrms
-over the input_noise row, which stays open until the stage's noise bench judges it. On the schematic the step settles to 0.32, 0.62 and 0.71 mV at the three
-corners, and extraction adds 1.6 to 2.1 mV, while it takes 9 % of the current and 8.5 dB of
-gain at tt_27 (design review B9). The cold slow corners behave differently again (B10). The
-aim of 95 uVrms at ff_85 is not reached by this topology within any current that the stage
-row allows, and the class-AB second stage is the option that the plan keeps for it.
+At ss_m40 on the schematic the OTA part is 87.1 uVrms, the step error 0.06 mV and the phase
+margin 83 degrees, and doc/corners.rst gives that corner extracted.
 
-3.4 Where the noise comes from
+The OTA part meets the 95 uVrms aim at the CI corners after extraction, with 0.5 uVrms to spare
+at ff_85, where the sampled part is 53.6 uVrms and the two add to 108.6 uVrms. The phase margin
+is at least 67 degrees and the current at most 0.838 mA. The step error misses its 1.0 mV aim
+at ss_85 after extraction, and section 3.4 gives why. The least gain at +-0.4 V is 74.1 dB at
+ff_85 after extraction, against 77 to 78 dB on the schematic, under the 76 dB stretch row and
+over the 66 dB ota_dc_gain row. doc/corners.rst gives every corner of signoff/mdac_pvt.toml.
+
+``make check-prediction`` holds the tool's figures to ngspice at tt_27 on the schematic: 88.11
+against 87.87 dB of gain, f_u 152.8 against 131.8 MHz (+16.0 %, band 20 %), loop crossover 64.83
+against 58.53 MHz (+10.8 %, band 12 %), OTA noise 80.28 against 80.17 uVrms, sampled noise
+48.12 against 44.57 uVrms and current 0.823 against 0.807 mA. The crossover's error is the
+fold node's pole, which the tool does not count, and it is near its band.
+
+3.4 Attempts on the step error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step error is the aim that the class-AB OTA misses after extraction. Each attempt below
+was run in ota_loop with the previous full-scale residue, on the schematic unless it says
+extracted.
+
+1. The class-AB form as first sized, with the class-A nulling device (gate at vdd, R gm2 = 2 at
+   tt_27) and 2 um reset and refresh gates, gave 1.16, 5.12, 1.27 and 14.4 mV at tt_27, ss_85,
+   ff_85 and ss_m40. The reset left -91 to -325 mV on the outputs at the sampling instant
+   (design review C1), and at ss_m40 the nulling device's zero fell under the crossover
+   (B10, B12). Extracted at ss_85 the step error was 5.3 mV with 85 degrees of margin.
+2. With reset gates of 40 um the outputs were restored within 0.5 mV at every corner. With
+   refresh gates of 40 um as well, the refresh gates' charge kicked the coupled gates by 74 mV
+   at ff_85 and the step error was 2.7, 0.80, 2.9 and 0.15 mV (B14).
+3. With refresh gates of 8 and 16 um and the nulling devices biased by a twin (B12), the step
+   error is 1.01, 0.80, 0.90 and 0.06 mV on the schematic and 0.64, 2.09 and 0.18 mV extracted
+   at tt_27, ss_85 and ff_85. This is the committed design.
+
+The remaining error follows the common-mode loop, not the differential one. The first stage
+folds half the pair's current, so during the step one side slews at the pair's current and the
+other at the top sources', and the output common mode moves 38 to 50 mV. The bench's loop
+corrects it through cmc, the top sources' gate, which also carries the slower side's current,
+and that correction appears as a differential error of 1 to 3 mV that the differential loop is
+still removing at the read. With the bench loop's gain at 1, 2 and 4 the same design gave step
+errors from 0.18 to 7.6 mV at the CI corners. A fold share of 0.75 would halve the common-mode
+slew but costs 0.98 mA by the tool, over the budget. The step aim therefore rests on the CMFB
+that is designed with this OTA, and the best figure stands at 2.09 mV at ss_85 after
+extraction until then (``sursig:sizing:ota_loop_step``).
+
+3.5 Where the noise comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives each device group's share of the OTA cell's output noise power at tt_27.
@@ -445,16 +478,36 @@ added 1 is given under other.
 ===========  =======  ======
 Group        ngspice  Tool
 ===========  =======  ======
-pair         11.3 %   11.9 %
-sinks        39.8 %   45.3 %
-top sources  10.5 %   10.0 %
-cascodes     1.6 %    none
-drivers      20.8 %   16.8 %
-loads        9.0 %    6.7 %
-nulling      7.0 %    none
-other        0.0 %    9.4 %
+pair         14.4 %   17.0 %
+sinks        37.6 %   48.0 %
+top sources  7.7 %    6.9 %
+cascodes     2.4 %    none
+drivers      19.2 %   13.0 %
+loads        6.0 %    4.0 %
+nulling      12.7 %   none
+refresh      0.0 %    none
+other        0.0 %    11.1 %
 ===========  =======  ======
 
-The NMOS sinks give 40 % of the noise, as they did in the hand-sized OTA, and the second stage
-30 %. The tool counts each first-stage group within 6 points of its share and puts the nulling
-devices' 7 % under its eq. 7 term.
+The NMOS sinks still give the largest share. The nulling devices, biased near their threshold
+by the twin, give 12.7 %, which the tool counts only through its eq. 7 term.
+
+3.6 Spread over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 40-sample mismatch run of ota_loop at tt_27 on the schematic (``signoff sim
+signoff/mdac.toml ota_loop --corner tt_27 --schematic --samples 40``) gave the spread below.
+
+============  ===================  ==========
+Figure        Range                Sigma
+============  ===================  ==========
+Supply        0.715 to 0.913 mA    36.3 uA
+OTA noise     77.9 to 89.0 uVrms   2.55 uVrms
+Crossover     53.2 to 67.3 MHz     2.92 MHz
+Phase margin  57 to 84 deg         6.5 deg
+Step error    0.06 to 2.77 mV      0.48 mV
+============  ===================  ==========
+
+The supply's spread comes from the bias cell's single-finger reference diode (design review
+B15), and the step error's and phase margin's from the twin and replica that bias the nulling
+devices (B16). Both are open.

@@ -14,14 +14,15 @@ from sursig.cells import ota as ota_cell
 GENERATOR = "sursig netlist"
 
 
+# A parameter file of another form writes its OTA alone, under its own cell name; the bias and
+# the network belong to the chosen form in specs/ota.toml.
 def netlist(args) -> int:
     ota, bias = params.load(args.params)
     network = params.load_network(args.params)
-    texts = {
-        "ota.spice":     ota_cell.netlist(ota, GENERATOR),
-        "bias.spice":    bias_cell.netlist(bias, GENERATOR),
-        "network.spice": network_cell.netlist(network, GENERATOR),
-    }
+    texts = {f"{args.name}.spice": ota_cell.netlist(ota, GENERATOR, args.name)}
+    if args.name == "ota":
+        texts["bias.spice"] = bias_cell.netlist(bias, GENERATOR)
+        texts["network.spice"] = network_cell.netlist(network, GENERATOR)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
@@ -34,10 +35,9 @@ def layout(args) -> int:
     from sursig.layout import cells as layout_cells
 
     ota, bias = params.load(args.params)
-    libraries = {
-        "ota":  layout_cells.ota_library(ota),
-        "bias": layout_cells.bias_library(bias),
-    }
+    libraries = {args.name: layout_cells.ota_library(ota, args.name)}
+    if args.name == "ota":
+        libraries["bias"] = layout_cells.bias_library(bias)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, library in libraries.items():
@@ -49,8 +49,14 @@ def layout(args) -> int:
 def size(args) -> int:
     from sursig.sizing import ota as sizing, spec as stage_spec, write
 
-    design = sizing.size(stage_spec.load(args.limits, args.choices))
-    texts = {Path(args.params_out): write.parameter_file(design), Path(args.doc): write.document(design)}
+    forms = sizing.size_forms(stage_spec.load(args.limits, args.choices))
+    chosen = forms[0][1]
+    chosen_path = Path(args.params_out)
+    texts = {chosen_path: write.parameter_file(chosen, chosen_path.name, forms[0][0]),
+             Path(args.doc): write.document(forms)}
+    for form, design in forms[1:]:
+        path = chosen_path.with_name(f"ota_{form}.toml")
+        texts[path] = write.parameter_file(design, path.name, form)
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
@@ -75,6 +81,7 @@ def main(argv=None) -> int:
         command = commands.add_parser(name)
         command.add_argument("--params", default="specs/ota.toml")
         command.add_argument("--out", default=default_out)
+        command.add_argument("--name", default="ota")
         command.set_defaults(function=function)
     command = commands.add_parser("size")
     command.add_argument("--limits", default="signoff/mdac.limits.toml")

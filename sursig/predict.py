@@ -118,6 +118,11 @@ class Figures:
     c_in_f:          float
     c_load_f:        float
     c_c_f:           float
+    c_first_f:       float = 0.0
+    coupling_share:  float = 0.0     # of the load's gate swing, class AB
+    second_gm_s:     float = 0.0     # the driver's and the coupled load's
+    zero_hz:         float = math.inf  # of the nulling resistor and Cc, negative in the right half plane
+    third_pole_hz:   float = math.inf  # of the nulling resistor and the first-stage output
 
     @property
     def ota_noise_uvrms(self) -> float:
@@ -133,6 +138,16 @@ class Figures:
 
 def width(size) -> float:
     return size.w_um * size.fingers
+
+
+def replica_twin_vgs(corner: str, twin, current_a: float, replica_v: float) -> float:
+    """The nulling devices' twin, diode-connected on the replica, whose source sits at replica_v."""
+    from sursig.sizing.operating import solve
+
+    vgs = 0.6
+    for _ in range(8):
+        vgs = solve("nfet", corner, width(twin), twin.l_um, current_a, vgs, -replica_v).vgs
+    return vgs
 
 
 def figures(ota, bias, network, spec, corner: str) -> Figures:
@@ -154,6 +169,20 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
         "tail":      mirror * width(ota.tail) / width(bias.diode_p),
         "second":    mirror * width(ota.load) / width(bias.diode_p),
     }
+    class_ab = getattr(ota, "class_ab", None)
+    if class_ab is not None:
+        if bias.refresh is None:
+            raise PredictionError("the class-AB OTA needs the bias's refresh branch")
+        currents["refresh"] = reference * width(bias.refresh.mirror) / width(bias.reference_n)
+        # The refresh stores the diode's VSG on the load, whose drain sits at the output common
+        # mode, so the load carries the diode's density at its own VDS.
+        from sursig.sizing.operating import quantity_at, vgs_of_diode
+        diode = bias.refresh.diode
+        vsg = vgs_of_diode("pfet", corner, width(diode), diode.l_um, currents["refresh"])
+        density = quantity_at("pfet", corner, "id_w", ota.load.l_um, vsg, vdd - out_cm, 0.0)
+        currents["second"] = density * width(ota.load)
+        currents["null_bias"] = reference * width(class_ab.null_mirror) / width(bias.reference_n)
+        currents["null"] = currents["null_bias"] * width(class_ab.null_source) / width(class_ab.null_bias)
     currents["pair"] = currents["tail"] / 2
     currents["fold"] = currents["sink"] - currents["pair"]
     if currents["fold"] <= 0:
@@ -186,14 +215,34 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
                                 vdd - nodes["top"], 0.0)
     nodes.update(vbnc=vbnc, vbpc=vbpc)
 
+    # the bias cell's mirrors, each at the voltage of the diode that it feeds
+    reference_vgs = vgs_of_diode("nfet", corner, width(bias.reference_n), bias.reference_n.l_um, reference)
+    vbp = vdd - vgs_of_diode("pfet", corner, width(bias.diode_p), bias.diode_p.l_um, currents["mirror"])
+    nodes.update(ibias=reference_vgs, vbp=vbp)
+    ops["mirror_vbp"]  = solve("nfet", corner, width(bias.mirror_n), bias.mirror_n.l_um, currents["mirror"], vbp, 0.0)
+    ops["mirror_vbpc"] = solve("nfet", corner, width(bias.mirror_n), bias.mirror_n.l_um, currents["mirror"], vbpc, 0.0)
+    ops["mirror_vbnc"] = solve("pfet", corner, width(bias.mirror_p), bias.mirror_p.l_um, currents["vbnc"],
+                               vdd - vbnc, 0.0)
+
+    # the class-AB load's gate follows the first-stage output through the coupling divider
+    share = 0.0
+    if class_ab is not None:
+        c_couple = mim_f(class_ab.coupling_w_um, class_ab.coupling_l_um, corner)
+        share = c_couple / (c_couple + ops["load"].cgg)
+
     # gain, at the common mode and at the swing
     def small(op):
         return SmallSignal(op.gm, op.gds, op.gmbs)
 
+    def second_gm(driver, load) -> float:
+        return driver.gm + share * load.gm
+
     def gain(driver, load) -> float:
         return ota_dc_gain_db({"pair_p": small(ops["pair"]), "sink_p": small(ops["sink"]),
                                "casn_p": small(ops["cascode_n"]), "casp_p": small(ops["cascode_p"]),
-                               "srcp_p": small(ops["source_p"]), "drv_p": small(driver), "load_p": small(load)})
+                               "srcp_p": small(ops["source_p"]),
+                               "drv_p": SmallSignal(second_gm(driver, load), driver.gds, driver.gmbs),
+                               "load_p": small(load)})
 
     common_gain = gain(ops["driver"], ops["load"])
     swing = spec.signal.swing_v
@@ -205,6 +254,28 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
         ops[f"driver_{label}"], ops[f"load_{label}"] = driver, load
     swing_gain_db = 20 * math.log10(sum(halves) / 2)
 
+    # the nulling device in triode with its source at the first-stage output; its gate is at the
+    # supply in class A, and in class AB one twin's VGS above the driver's replica
+    from sursig.sizing.operating import channel_conductance_w, quantity_at
+    null_vgs = vdd - nodes["first"]
+    if class_ab is not None:
+        replica = vgs_of_diode("nfet", corner, width(class_ab.null_replica), class_ab.null_replica.l_um,
+                               currents["null"])
+        twin = replica_twin_vgs(corner, class_ab.null_diode, currents["null"], replica)
+        null_vgs = replica + twin - nodes["first"]
+        nodes.update(replica=replica, null_gate=replica + twin)
+        ops["null_source"] = solve("pfet", corner, width(class_ab.null_source), class_ab.null_source.l_um,
+                                   currents["null"], vdd - replica - twin, 0.0)
+        ops["null_mirror"] = solve("nfet", corner, width(class_ab.null_mirror), class_ab.null_mirror.l_um,
+                                   currents["null_bias"], vdd - ops["null_source"].vgs, 0.0)
+        vbab = vdd - vsg
+        nodes["vbab"] = vbab
+        ops["mirror_vbab"] = solve("nfet", corner, width(bias.refresh.mirror), bias.refresh.mirror.l_um,
+                                   currents["refresh"], vbab, 0.0)
+    null_r = 1 / (channel_conductance_w("nfet", corner, ota.null.l_um, null_vgs, -nodes["first"]) * width(ota.null))
+    # Half of the nulling device's channel charge sits on the first-stage output.
+    null_cgg = quantity_at("nfet", corner, "cgg_w", ota.null.l_um, null_vgs, 0.05, -nodes["first"]) * width(ota.null)
+
     # network
     c_unit  = mim_f(network.mim_side_um, network.mim_side_um, corner)
     c_s, c_f = c_unit * network.cs_units, c_unit * network.cf_units
@@ -213,22 +284,29 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
     beta    = feedback_factor(c_s, c_f, c_p)
     c_c     = mim_f(ota.miller_w_um, ota.miller_l_um, corner)
     c_load  = network.cload_pf * 1e-12 + network.csense_pf * 1e-12 + c_f * (1 - beta)
-    c_first = ops["driver"].cgg
+    c_first = ops["driver"].cgg + null_cgg / 2
+    if class_ab is not None:
+        c_first += c_couple * ops["load"].cgg / (c_couple + ops["load"].cgg)
     division = fold_division(small(ops["pair"]), small(ops["sink"]), small(ops["cascode_n"]))
     f_u     = unity_gain_hz(ops["pair"].gm * division, c_c)
-    second_pole = ops["driver"].gm * c_c / (2 * math.pi * (c_first * c_load + c_c * (c_first + c_load)))
-    slew    = min(min(currents["pair"], currents["fold"]) / c_c, currents["second"] / (c_load + c_c))
+    excess = null_r - 1 / second_gm(ops["driver"], ops["load"])
+    zero = math.inf if excess == 0 else 1 / (2 * math.pi * c_c * excess)
+    second_pole = second_gm(ops["driver"], ops["load"]) * c_c / (2 * math.pi * (c_first * c_load + c_c * (c_first + c_load)))
+    slew    = min(currents["pair"], currents["fold"]) / c_c
+    if class_ab is None:
+        slew = min(slew, currents["second"] / (c_load + c_c))
 
     # noise, each device's drain noise at its bias
     gain_stage = (c_s + c_f) / c_f
     factor_1 = (ops["pair"].noise_current + ops["sink"].noise_current + ops["source_p"].noise_current) / ops["pair"].gm
-    factor_2 = (ops["driver"].noise_current + ops["load"].noise_current) / ops["driver"].gm
+    factor_2 = (ops["driver"].noise_current + ops["load"].noise_current) / second_gm(ops["driver"], ops["load"])
     first  = noise_equations.ota_first_output_v2(gamma_n1=factor_1, beta=beta, c_c_f=c_c, temp_k=temp_k)
     second = noise_equations.ota_second_output_v2(gamma_n2=factor_2, c_load_f=c_load, temp_k=temp_k)
     sampled = noise_equations.sampled_input_v2(c_s_f=c_s, c_f_f=c_f, c_p_f=c_p, temp_k=temp_k)
 
     supply = (currents["reference"] + 2 * currents["mirror"] + currents["vbnc"] + currents["tail"]
-              + 2 * currents["fold"] + 2 * currents["second"])
+              + 2 * currents["fold"] + 2 * currents["second"] + currents.get("refresh", 0.0)
+              + currents.get("null", 0.0) + currents.get("null_bias", 0.0))
 
     return Figures(corner=corner, currents=currents, ops=ops, nodes=nodes,
                    dc_gain_db=common_gain, swing_gain_db=swing_gain_db,
@@ -236,4 +314,6 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
                    slew_v_per_s=slew, first_noise_v2=first / gain_stage ** 2,
                    second_noise_v2=second / gain_stage ** 2, sampled_v2=sampled,
                    noise_factor_1=factor_1, noise_factor_2=factor_2, supply_a=supply,
-                   c_in_f=c_in, c_load_f=c_load, c_c_f=c_c)
+                   c_in_f=c_in, c_load_f=c_load, c_c_f=c_c, c_first_f=c_first, coupling_share=share,
+                   second_gm_s=second_gm(ops["driver"], ops["load"]), zero_hz=zero,
+                   third_pole_hz=1 / (2 * math.pi * null_r * c_first))

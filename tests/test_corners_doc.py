@@ -21,7 +21,8 @@ def log_text(gains, extra=""):
 
 
 LOOP_LOG    = ("supply_ma = 0.9\nloop_dc_db = 70\ncrossover_mhz = 60\npm_deg = 65\nstage_gain = 1.99\n"
-               "ota_noise_uvrms = {noise}\nstep_error_mv = {step}\n")
+               "ota_noise_uvrms = {noise}\nstep_error_mv = {step}\nsecond_p_ua = 120\nsecond_n_ua = 130\n")
+REFRESH_LOG = "refresh_above_mv = 0.5\nrefresh_below_mv = 0.7\nrefresh_error_mv = 0.7\n"
 SAMPLED_LOG = "network_pf = 4.8\nsampled_hand_uvrms = 47.0\nsampled_uvrms = 47.5\n"
 
 
@@ -32,7 +33,8 @@ def make_run(tmp_path, logs, network=None):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(text)
         noise, step = (network or {}).get(corner, (90.0, 0.5))
-        for bench, content in (("ota_loop", LOOP_LOG.format(noise=noise, step=step)), ("sampled_noise", SAMPLED_LOG)):
+        for bench, content in (("ota_loop", LOOP_LOG.format(noise=noise, step=step)), ("sampled_noise", SAMPLED_LOG),
+                               ("ota_refresh", REFRESH_LOG)):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / "run.log").write_text(content)

@@ -24,6 +24,9 @@ BAD = {
     "ota_negative_width.toml":       r"srcp_p \(pfet\): w_um = -8.0 must be a positive number",
     "ota_text_width.toml":           r"srcp_p \(pfet\): w_um = '8' must be a positive number",
     "ota_small_miller.toml":         r"cc_p \(cap_mim_m3_1\): w_um = 0.995 is under the 1.0 um minimum side",
+    "ota_class_ab_missing_refresh.toml": r"ota.class_ab: parameter refresh_p is missing",
+    "ota_class_ab_small_coupling.toml":  r"couple_p \(cap_mim_m3_1\): w_um = 0.995 is under the 1.0 um minimum side",
+    "ota_bias_refresh_garbled.toml":     r"bias.refresh: unknown parameters mirrors",
 }
 
 

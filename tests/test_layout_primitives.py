@@ -10,10 +10,13 @@ import gdstk
 import klayout.db as db
 import pytest
 
+from sursig.cells.devices import Mim
 from sursig.layout import rules
+from sursig.layout.assemble import TAB_GAP, Assembly, LayoutError, cap_block, pack_tracks
 from sursig.layout.guard import GUARD_CLEARANCE, RING_WIDTH, draw_guard_ring
 from sursig.layout.mim import MimParams, draw_mim
-from sursig.layout.mos import END_LENGTH, STRIP_GAP, MosParams, draw_mos, draw_pair, pair_order
+from sursig.layout.mos import (END_LENGTH, STRIP_GAP, MosParams, Plan, Row, draw_mos, draw_pair, pair_order,
+                               row_spans, strip_straps)
 from sursig.layout.route import label, via_stack, wire
 from sursig.layout.tap import TAP_WIDTH, TapParams, draw_tap
 
@@ -202,6 +205,35 @@ def test_straps_stack_drain_above_and_source_below():
     assert encloses(ports.bbox, diffusion, 0.0)
 
 
+def test_strapped_sources_carry_met1_along_each_strip():
+    plain, _ = mos_cell(NFET, 3.0, 0.5, 4)
+    cell  = gdstk.Cell("strapped")
+    ports = draw_mos(cell, MosParams(NFET, 3.0, 0.5, 4), strap_sources=True)
+    source, drain, diffusion = ports.straps["s"], ports.straps["d"], ports.diffusion
+    added = [box for box in boxes(cell, "met1") if box not in boxes(plain, "met1")]
+    assert len(added) == 3
+    for strip in added:
+        assert strip[1] == source[1]
+        assert drain[1] - strip[3] >= rules.MET1_SPACE - 1e-9
+        cuts = [cut for cut in boxes(cell, "mcon") if encloses(strip, cut, rules.MET1_ENCLOSE_MCON)
+                and cut[1] >= diffusion[1]]
+        assert len(cuts) >= 5
+        for cut in cuts:
+            assert cut[3] <= strip[3] - rules.MET1_ENCLOSE_MCON_END + 1e-9
+    ys = sorted({cut[1] for cut in boxes(cell, "mcon") if encloses(added[0], cut, 0.0)})
+    assert min(b - a for a, b in zip(ys, ys[1:])) >= rules.MCON_SIZE + rules.MCON_SPACE - 1e-9
+    for piece in region(cell, "met1").each():
+        assert piece.area() * DBU * DBU >= rules.MET1_AREA - 1e-9
+
+
+def test_only_the_row_beside_the_diffusion_is_strapped():
+    params = MosParams(NFET, 1.0, 0.15, 2)
+    plan = Plan(params, above=[Row("a", False, (0, 2)), Row("b", False, (1,))], below=[])
+    spans = row_spans(plan, plan.above, True, True)
+    with pytest.raises(ValueError, match="next to the diffusion"):
+        strip_straps(plan, spans, plan.above[1])
+
+
 def test_device_uses_only_li1_and_met1():
     cell, _ = mos_cell(PFET, 1.0, 0.35, 4)
     for layer in ("via", "met2", "via2", "met3", "via3", "met4", "capm"):
@@ -355,6 +387,38 @@ def test_mim_plates_and_vias():
         assert encloses(ports.top, via, rules.MET4_ENCLOSE_VIA3)
     xs = sorted({via[0] for via in vias})
     assert round(xs[1] - xs[0] - rules.VIA3_SIZE, 3) == rules.VIA3_SPACE
+
+
+def test_capacitor_landings_clear_the_capm():
+    block = cap_block(Assembly("cap"), Mim("c1", "top_net", "bottom_net", 12.0, 10.0), mirrored=False)
+    capm  = boxes(block.cell, "capm")[0]
+    (bottom_net, bottom, bottom_layer), (top_net, top, top_layer) = block.terminals
+    assert (bottom_net, bottom_layer, top_net, top_layer) == ("bottom_net", "met3", "top_net", "met4")
+    for landing in (bottom, top):
+        assert landing[1] - capm[3] >= rules.CAPM_MET3_SPACE + 0.2
+        assert encloses(block.bbox, landing, 0.0)
+    assert top[0] - bottom[2] >= TAB_GAP
+    mirrored = cap_block(Assembly("cap"), Mim("c1", "top_net", "bottom_net", 12.0, 10.0), mirrored=True)
+    assert mirrored.terminals[0][1][0] > mirrored.terminals[1][1][2]
+
+
+def test_capacitor_too_narrow_for_two_landings_stops():
+    with pytest.raises(LayoutError, match="too narrow"):
+        cap_block(Assembly("cap"), Mim("c1", "t", "b", 1.5, 10.0), mirrored=False)
+
+
+# ================================================================================================
+# Channel
+# ================================================================================================
+
+def test_trunks_apart_share_a_track_and_overlapping_trunks_keep_their_order():
+    spans  = {"left_a": (0.0, 10.0), "right_a": (30.0, 40.0), "left_b": (5.0, 12.0), "across": (0.0, 40.0)}
+    tracks = pack_tracks(["vss", "left_a", "right_a", "left_b", "across", "vdd"], spans, ("vdd", "vss"))
+    assert tracks["vss"] == 0
+    assert tracks["left_a"] == tracks["right_a"] == 1
+    assert tracks["left_b"] == 2
+    assert tracks["across"] == 3
+    assert tracks["vdd"] == 4
 
 
 # ================================================================================================

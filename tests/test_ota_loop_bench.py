@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_ota_loop_bench.py  the ota_loop bench's operating-point checks and figures
+# test_ota_loop_bench.py  the ota_loop bench's checks and figures
 # ------------------------------------------------------------------------------------------------
 import re
 
@@ -10,8 +10,11 @@ from bench_deck import ROOT, run, schematic_deck, values
 INCLUDE   = ".include ../netlists/network.spice"
 OUTPUT_CM = ".param output_cm     = 0.75"
 DAC_P     = "vdacp  dac_p  0  dc {output_cm} ac 0"
+PREVIOUS  = "pwl(0 {reference_p} {p1_start - edge/2} {reference_p}"
 FIGURES   = ("supply_ma", "stage_gain", "output_noise_uvrms", "switch_noise_uvrms", "ota_noise_uvrms",
-             "crossover_mhz", "pm_deg", "step_error_mv")
+             "crossover_mhz", "pm_deg", "step_error_mv", "step_peak_mv", "previous_residue_v",
+             "second_prev_p_ua", "second_prev_n_ua", "second_p_ua", "second_n_ua", "output_cm_mv",
+             "cm_excursion_mv", "refresh_offset_mv", "reset_output_mv", "reset_first_mv")
 
 
 def network(input_cm: float | None = None) -> str:
@@ -30,41 +33,65 @@ def network_param(name: str) -> float:
     return float(found[1])
 
 
+def control() -> str:
+    return re.search(r"\.control.*?\.endc", (ROOT / "benches" / "ota_loop.sp").read_text(), re.S)[0]
+
+
+def verdict(rest: str) -> str:
+    return rest[rest.index("if failures > 0"):]
+
+
 def op_checks_only() -> str:
     """The bench's own control block without its analyses: the operating-point checks and the verdict."""
-    control = re.search(r"\.control.*?\.endc", (ROOT / "benches" / "ota_loop.sp").read_text(), re.S)[0]
-    head, rest = control.split("* OTA noise from", 1)
-    verdict = rest[rest.index("if failures > 0"):]
-    return head + verdict
+    head, rest = control().split("* OTA noise from", 1)
+    return head + verdict(rest)
+
+
+def residue_check_only() -> str:
+    """The operating-point checks, the transient and the previous residue's check, with the verdict."""
+    head, rest = control().split("* OTA noise from", 1)
+    transient = "* previous period" + rest.split("* previous period", 1)[1].split("* second-stage current", 1)[0]
+    return head + transient + verdict(rest)
 
 
 def deck(control: str | None = None, input_cm: float | None = None, replace: dict | None = None) -> str:
     return schematic_deck("ota_loop.sp", control, replace={INCLUDE: network(input_cm), **(replace or {})})
 
 
+def previous_level(lowered: float) -> dict:
+    """The previous period's positive DAC level lowered by some volts, which raises the residue as much."""
+    level = f"{{reference_p - {lowered:.6f}}}"
+    return {PREVIOUS: f"pwl(0 {level} {{p1_start - edge/2}} {level}"}
+
+
 # ---- full run ----
 def test_bench_prints_every_figure_once(tmp_path):
     output = run(deck(), tmp_path)
-    assert "op check failed" not in output
+    assert "check failed" not in output
     for name in FIGURES:
         assert len(values(output, name)) == 1, name
     ideal = (network_param("cs_units") + network_param("cf_units")) / network_param("cf_units")
     assert values(output, "stage_gain")[0] == pytest.approx(ideal, rel=5e-3)
     assert values(output, "ota_noise_uvrms")[0] < values(output, "output_noise_uvrms")[0]
+    assert values(output, "previous_residue_v")[0] == pytest.approx(-0.8, abs=0.02)
+    # The peak starts at the first time point after the read, so it may miss the read by one step.
+    assert values(output, "step_peak_mv")[0] >= values(output, "step_error_mv")[0] - 0.1
+    for name in ("second_prev_p_ua", "second_prev_n_ua", "second_p_ua", "second_n_ua"):
+        assert values(output, name)[0] > 0, name
 
 
 # ---- operating-point checks ----
 def test_summing_node_common_mode_just_past_the_margin_fails(tmp_path):
     output = run(deck(op_checks_only(), input_cm=0.449), tmp_path, expect_success=False)
     assert "op check failed: summing-node common mode" in output
-    assert "ota_loop: 1 operating-point check(s) failed" in output
+    assert "ota_loop: 1 check(s) failed" in output
 
 
 def test_output_common_mode_just_past_the_margin_fails(tmp_path):
     replace = {OUTPUT_CM: ".param output_cm     = 0.801"}
     output = run(deck(op_checks_only(), replace=replace), tmp_path, expect_success=False)
     assert "op check failed: output common mode" in output
-    assert "ota_loop: 1 operating-point check(s) failed" in output
+    assert "ota_loop: 1 check(s) failed" in output
 
 
 def test_differential_output_just_past_the_margin_fails(tmp_path):
@@ -72,15 +99,54 @@ def test_differential_output_just_past_the_margin_fails(tmp_path):
     replace = {DAC_P: "vdacp  dac_p  0  dc {output_cm - 0.0102} ac 0"}
     output = run(deck(op_checks_only(), replace=replace), tmp_path, expect_success=False)
     assert "op check failed: differential output" in output
-    assert "ota_loop: 1 operating-point check(s) failed" in output
+    assert "ota_loop: 1 check(s) failed" in output
 
 
 def test_every_operating_point_just_inside_its_margin_passes(tmp_path):
     replace = {OUTPUT_CM: ".param output_cm     = 0.79",
                DAC_P: "vdacp  dac_p  0  dc {output_cm - 0.0098} ac 0"}
     output = run(deck(op_checks_only(), input_cm=0.46, replace=replace), tmp_path)
-    assert "op check failed" not in output
+    assert "check failed" not in output
     assert len(values(output, "supply_ma")) == 1
+
+
+def test_an_op_check_failure_survives_the_solver_switches(tmp_path):
+    replace = {OUTPUT_CM: ".param output_cm     = 0.801"}
+    output = run(deck(replace=replace), tmp_path, expect_success=False)
+    assert "op check failed: output common mode" in output
+    assert len(values(output, "step_error_mv")) == 1
+    assert "ota_loop: 1 check(s) failed" in output
+
+
+# ---- previous residue's check ----
+def test_previous_residue_just_past_and_just_inside_its_margin(tmp_path):
+    # A previous DAC level lowered by d raises the previous residue by d, to within 0.1 % of d.
+    nominal = values(run(deck(residue_check_only()), tmp_path / "nominal"), "previous_residue_v")[0]
+    past = -0.8 + 0.0202 - nominal
+    output = run(deck(residue_check_only(), replace=previous_level(past)), tmp_path / "past",
+                 expect_success=False)
+    assert "residue check failed: previous residue" in output
+    assert "ota_loop: 1 check(s) failed" in output
+
+    inside = -0.8 + 0.0198 - nominal
+    output = run(deck(residue_check_only(), replace=previous_level(inside)), tmp_path / "inside")
+    assert "check failed" not in output
+    assert values(output, "previous_residue_v")[0] == pytest.approx(-0.7802, abs=1e-4)
+
+
+# ---- inputs ----
+def test_a_missing_network_include_fails_the_run(tmp_path):
+    deck_text = schematic_deck("ota_loop.sp", op_checks_only(),
+                               replace={INCLUDE: ".include ../netlists/missing_network.spice"})
+    output = run(deck_text, tmp_path, expect_success=False)
+    assert "supply_ma" not in output
+
+
+def test_a_garbled_network_fails_the_run(tmp_path):
+    garbled = network().replace(".param cs_units", ".param cs_units = = ", 1)
+    deck_text = schematic_deck("ota_loop.sp", op_checks_only(), replace={INCLUDE: garbled})
+    output = run(deck_text, tmp_path, expect_success=False)
+    assert "supply_ma" not in output
 
 
 # ---- figures ----

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from sursig.checks import prediction
-from sursig.checks.prediction import BANDS, PredictionCheckError, judge, read_log, two_pole_crossing_hz
+from sursig.checks.prediction import BANDS, PredictionCheckError, crossing_hz, judge, read_log, two_pole_crossing_hz
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -100,6 +100,24 @@ def test_two_pole_crossing_by_hand():
     # gbw/f = sqrt(1 + (f/p)^2) at f = p when gbw = sqrt(2) p
     assert two_pole_crossing_hz(math.sqrt(2) * 100e6, 100e6) == pytest.approx(100e6)
     assert two_pole_crossing_hz(1e6, 1e9) == pytest.approx(1e6, rel=1e-5)
+
+
+def test_crossing_without_a_zero_is_the_two_pole_crossing():
+    assert crossing_hz(math.sqrt(2) * 100e6, 100e6, math.inf) == pytest.approx(100e6, rel=1e-9)
+
+
+def test_crossing_with_a_zero_by_hand():
+    # a zero at the pole cancels it: the crossing is gbw itself
+    assert crossing_hz(60e6, 120e6, 120e6) == pytest.approx(60e6, rel=1e-9)
+    # a zero in the right half plane has the magnitude of one in the left
+    assert crossing_hz(60e6, 120e6, -120e6) == pytest.approx(60e6, rel=1e-9)
+    # a zero above the pole raises the crossing above the two-pole value
+    assert crossing_hz(60e6, 120e6, 240e6) > two_pole_crossing_hz(60e6, 120e6)
+
+
+def test_crossing_that_never_falls_to_one_fails():
+    with pytest.raises(PredictionCheckError, match="never falls to one"):
+        crossing_hz(60e6, 120e6, 0.1e6)
 
 
 def test_ota_ac_load_matches_the_bench():

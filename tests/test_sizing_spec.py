@@ -26,6 +26,10 @@ BAD = {
     "stage_unknown_entry.toml":      r"budget: unknown entries pole_ratioo",
     "stage_garbled.toml":            r"not readable as TOML",
     "stage_impossible_window.toml":  r"leaves no settling window in the 25 ns half period",
+    "stage_class_ab_coupling_one.toml": r"class_ab.coupling_share = 1 must be under 1",
+    "stage_class_ab_missing_load.toml": r"class_ab.load is missing",
+    "stage_class_ab_unknown.toml":      r"class_ab: unknown entries fold_shares",
+    "stage_class_ab_load_short.toml":   r"class_ab.load: .*length 0.345 um is under the 0.35 um minimum",
 }
 
 
@@ -38,6 +42,21 @@ def test_bad_choice_names_the_entry(case, message):
 def test_noise_budget_at_the_row_is_read():
     spec = stage_spec.load(LIMITS, CASES / "stage_noise_at_row.toml")
     assert spec.budget.sampled_uvrms == 73.3
+
+
+def test_coupling_share_just_under_one_is_read():
+    spec = stage_spec.load(LIMITS, CASES / "stage_class_ab_coupling_limit.toml")
+    assert spec.class_ab.coupling_share == 0.999
+
+
+def test_choices_without_class_ab_cannot_rank_the_forms(tmp_path, capsys):
+    params, doc = tmp_path / "ota.toml", tmp_path / "sizing.rst"
+    status = cli.main(["size", "--limits", str(LIMITS), "--choices", str(CASES / "stage_no_class_ab.toml"),
+                       "--params-out", str(params), "--doc", str(doc)])
+    error = capsys.readouterr().err
+    assert status != 0
+    assert "has no [class_ab] section" in error
+    assert not params.exists() and not doc.exists()
 
 
 def test_committed_choices_are_read():

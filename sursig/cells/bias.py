@@ -3,9 +3,22 @@
 # ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from sursig.cells.devices import Device, mos, read_params, subckt
+from sursig.cells.devices import Device, SizeError, mos, read_params, subckt
 
 PORTS = ["ibias", "vbp", "vbpc", "vbnc", "vdd", "vss"]
+PORTS_CLASS_AB = ["ibias", "vbp", "vbpc", "vbnc", "vbab", "vdd", "vss"]
+
+
+@dataclass(frozen=True)
+class Refresh:
+    """The class-AB load's refresh bias: a mirrored reference into a diode like the load."""
+
+    mirror: Device
+    diode:  Device
+
+    @classmethod
+    def from_dict(cls, table: dict) -> "Refresh":
+        return read_params(cls, "bias.refresh", table)
 
 
 @dataclass(frozen=True)
@@ -16,14 +29,26 @@ class BiasParams:
     mirror_p:      Device
     cascode_n:     Device
     cascode_p:     Device
+    refresh:       Refresh | None = None
 
     @classmethod
     def from_dict(cls, table: dict) -> "BiasParams":
-        return read_params(cls, "bias", table)
+        table = dict(table)
+        refresh = table.pop("refresh", None)
+        if refresh is not None and not isinstance(refresh, dict):
+            raise SizeError("bias: refresh must be a table of mirror and diode")
+        plain = read_params(cls, "bias", table)
+        if refresh is None:
+            return plain
+        return cls(**{**plain.__dict__, "refresh": Refresh.from_dict(refresh)})
+
+
+def ports(p: BiasParams) -> list[str]:
+    return PORTS if p.refresh is None else PORTS_CLASS_AB
 
 
 def devices(p: BiasParams) -> list:
-    return [
+    listed = [
         mos("reference",  "nfet", p.reference_n, "ibias", "ibias", "vss"),
         mos("mirror_vbp", "nfet", p.mirror_n,    "vbp",   "ibias", "vss"),
         mos("diode_vbp",  "pfet", p.diode_p,     "vbp",   "vbp",   "vdd"),
@@ -32,7 +57,13 @@ def devices(p: BiasParams) -> list:
         mos("mirror_vbpc", "nfet", p.mirror_n,   "vbpc",  "ibias", "vss"),
         mos("diode_vbpc", "pfet", p.cascode_p,   "vbpc",  "vbpc",  "vdd"),
     ]
+    if p.refresh is not None:
+        listed += [
+            mos("mirror_vbab", "nfet", p.refresh.mirror, "vbab", "ibias", "vss"),
+            mos("diode_vbab",  "pfet", p.refresh.diode,  "vbab", "vbab",  "vdd"),
+        ]
+    return listed
 
 
 def netlist(p: BiasParams, generator: str = "sursig netlist") -> str:
-    return subckt("bias", PORTS, devices(p), generator)
+    return subckt("bias", ports(p), devices(p), generator)

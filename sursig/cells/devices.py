@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # devices.py  typed transistor and capacitor instances of a cell
 # ------------------------------------------------------------------------------------------------
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, fields
 
 from sursig.layout import rules
 from sursig.layout.mos import Diffusion, pair_diffusion, single_diffusion
@@ -126,6 +126,8 @@ def read_params(cls, cell: str, table: dict):
         raise SizeError(f"{cell}: unknown parameters {', '.join(unknown)}")
     values = {}
     for field in fields(cls):
+        if field.name not in table and field.default is not MISSING:
+            continue
         if field.name not in table:
             raise SizeError(f"{cell}: parameter {field.name} is missing")
         entry = table[field.name]

@@ -52,19 +52,43 @@ def two_pole_crossing_hz(gbw_hz: float, pole_hz: float) -> float:
     return pole_hz * math.sqrt((math.sqrt(1 + 4 * ratio) - 1) / 2)
 
 
+def crossing_hz(gbw_hz: float, pole_hz: float, zero_hz: float, third_hz: float = math.inf) -> float:
+    """Where gbw/f times |1 + jf/fz| over |1 + jf/p2| |1 + jf/p3| falls to one, by bisection in
+    log f up to a thousand times gbw.
+
+    A zero in the right half plane (fz < 0) has the same magnitude as one in the left.
+    """
+    def magnitude(f):
+        lead = math.hypot(1.0, f / zero_hz) if math.isfinite(zero_hz) else 1.0
+        lag = math.hypot(1.0, f / third_hz) if math.isfinite(third_hz) else 1.0
+        return gbw_hz / f * lead / math.hypot(1.0, f / pole_hz) / lag
+
+    low, high = gbw_hz * 1e-3, gbw_hz * 1e3
+    if magnitude(high) >= 1:
+        raise PredictionCheckError(f"the loop gain never falls to one below {high:.3g} Hz: the zero at "
+                                   f"{zero_hz:.3g} Hz is under the pole at {pole_hz:.3g} Hz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def second_pole_hz(figures, load_f: float) -> float:
-    driver = figures.ops["driver"]
-    c_c = figures.c_c_f
-    c_first = driver.cgg
-    return driver.gm * c_c / (2 * math.pi * (c_first * load_f + c_c * (c_first + load_f)))
+    c_c, c_first = figures.c_c_f, figures.c_first_f
+    return figures.second_gm_s * c_c / (2 * math.pi * (c_first * load_f + c_c * (c_first + load_f)))
 
 
 def predictions(figures) -> dict:
     """The compared figures, in the units that the benches print."""
     return {
         "dc_gain":        figures.dc_gain_db,
-        "f_u":            two_pole_crossing_hz(figures.f_u_hz, second_pole_hz(figures, OTA_AC_LOAD_F)) / 1e6,
-        "loop_crossover": two_pole_crossing_hz(figures.crossover_hz, figures.second_pole_hz) / 1e6,
+        "f_u":            crossing_hz(figures.f_u_hz, second_pole_hz(figures, OTA_AC_LOAD_F), figures.zero_hz,
+                                      figures.third_pole_hz) / 1e6,
+        "loop_crossover": crossing_hz(figures.crossover_hz, figures.second_pole_hz, figures.zero_hz,
+                                      figures.third_pole_hz) / 1e6,
         "ota_noise":      figures.ota_noise_uvrms,
         "sampled_noise":  figures.sampled_uvrms,
         "supply":         figures.supply_a * 1e3,

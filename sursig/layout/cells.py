@@ -11,28 +11,59 @@ from sursig.layout.assemble import build
 
 PAIR_CELL = "ota_input_pair"
 
-# Rows are listed from the channel outward; channel nets from the bottom up.
+# Rows are listed from the channel outward, each as its left, middle and right group; channel
+# nets from the bottom up. Each side keeps its second stage and capacitors beside its
+# cascodes, next to the middle, so that its first-stage output, fold, coupled and Miller nets
+# stay within that side.
 OTA_TOP_ROWS = [
-    ["srcp_p", "casp_p", PAIR_CELL, "casp_n", "srcp_n", "rstp_first", "rstp_out"],
-    ["load_p", "tail", "load_n"],
+    (["srcp_p", "refp_p", "load_p", "casp_p"], ["rstp_first", "null_bias", "null_source", "rstp_out"],
+     ["casp_n", "load_n", "refp_n", "srcp_n"]),
+    ([], [PAIR_CELL], []),
+    ([], ["tail"], []),
 ]
 OTA_BOTTOM_ROWS = [
-    ["drv_p", "null_p", "casn_p", "rstn_first", "rstn_out", "casn_n", "null_n", "drv_n"],
-    ["sink_p", "sink_n"],
+    (["refn_p", "drv_p", "null_p", "casn_p"], ["rstn_first", "null_mirror", "null_replica", "null_diode", "rstn_out"],
+     ["casn_n", "null_n", "drv_n", "refn_n"]),
+    (["sink_p"], [], ["sink_n"]),
+    (["cc_p", "couple_p"], [], ["couple_n", "cc_n"]),
 ]
-OTA_CHANNEL = ["vss", "vbn", "vbnc", "outn", "miller_n", "fold_p", "fold_n", "p1", "first_p", "first_n",
-               "p1_b", "inp", "inn", "tail", "top_p", "top_n", "vbpc", "cmc", "vbp", "miller_p", "outp", "vdd"]
+OTA_CHANNEL = ["vss", "replica", "null_bias", "vbn", "vbnc", "p1e", "p1", "null_gate", "miller_p", "miller_n",
+               "fold_p", "fold_n", "first_p", "first_n",
+               "outp", "outn", "coupled_p", "coupled_n", "vbab", "p1e_b", "p1_b", "inp", "inn", "tail", "top_p",
+               "top_n", "vbpc", "cmc", "vbp", "vdd"]
 
-BIAS_TOP_ROWS    = [["diode_vbp", "mirror_vbnc", "diode_vbpc"]]
-BIAS_BOTTOM_ROWS = [["reference", "mirror_vbp", "mirror_vbpc", "diode_vbnc"]]
-BIAS_CHANNEL     = ["vss", "ibias", "vbnc", "vbpc", "vbp", "vdd"]
+# The class-AB form's own devices and nets, left out of the class-A form's floorplan.
+CLASS_AB_DEVICES = {"refn_p", "refn_n", "refp_p", "refp_n", "couple_p", "couple_n", "null_source", "null_diode",
+                    "null_replica", "null_mirror", "null_bias"}
+CLASS_AB_NETS    = {"coupled_p", "coupled_n", "vbab", "p1e", "p1e_b", "return_p", "return_n", "null_gate", "replica",
+                    "null_bias"}
+
+# Each side's second-stage return is labelled on its driver's source, beside the device.
+OTA_LOCAL_PORTS = ("return_p", "return_n")
+
+BIAS_TOP_ROWS    = [([], ["diode_vbp", "mirror_vbnc", "diode_vbpc", "diode_vbab"], [])]
+BIAS_BOTTOM_ROWS = [([], ["reference", "mirror_vbp", "mirror_vbpc", "diode_vbnc", "mirror_vbab"], [])]
+BIAS_CHANNEL     = ["vss", "ibias", "vbnc", "vbpc", "vbab", "vbp", "vdd"]
+REFRESH_DEVICES  = {"mirror_vbab", "diode_vbab"}
 
 
-def ota_library(params: OtaParams) -> gdstk.Library:
-    return build("ota", ota_cell.devices(params), OTA_TOP_ROWS, OTA_BOTTOM_ROWS, OTA_CHANNEL,
-                 ota_cell.PORTS, pair=(PAIR_CELL, "pair_p", "pair_n"))
+def without(rows: list, absent: set) -> list:
+    return [tuple([entry for entry in group if entry not in absent] for group in row) for row in rows]
+
+
+def ota_library(params: OtaParams, name: str = "ota") -> gdstk.Library:
+    top, bottom, channel, local = OTA_TOP_ROWS, OTA_BOTTOM_ROWS, OTA_CHANNEL, OTA_LOCAL_PORTS
+    if params.class_ab is None:
+        top, bottom = without(top, CLASS_AB_DEVICES), without(bottom, CLASS_AB_DEVICES)
+        channel = [net for net in channel if net not in CLASS_AB_NETS]
+        local = ()
+    return build(name, ota_cell.devices(params), top, bottom, channel, ota_cell.ports(params),
+                 pair=(PAIR_CELL, "pair_p", "pair_n"), local_ports=local)
 
 
 def bias_library(params: BiasParams) -> gdstk.Library:
-    return build("bias", bias_cell.devices(params), BIAS_TOP_ROWS, BIAS_BOTTOM_ROWS, BIAS_CHANNEL,
-                 bias_cell.PORTS)
+    top, bottom, channel = BIAS_TOP_ROWS, BIAS_BOTTOM_ROWS, BIAS_CHANNEL
+    if params.refresh is None:
+        top, bottom = without(top, REFRESH_DEVICES), without(bottom, REFRESH_DEVICES)
+        channel = [net for net in channel if net != "vbab"]
+    return build("bias", bias_cell.devices(params), top, bottom, channel, bias_cell.ports(params))

@@ -206,7 +206,8 @@ def pair_diffusion(w_um: float, fingers_per_side: int) -> dict:
 # Drawing
 # ================================================================================================
 
-def draw(cell: gdstk.Cell, plan: Plan, origin: tuple[float, float]) -> tuple[dict, Rect, Rect, Rect | None]:
+def draw(cell: gdstk.Cell, plan: Plan, origin: tuple[float, float],
+         strapped: tuple = ()) -> tuple[dict, Rect, Rect, Rect | None]:
     params   = plan.params
     ox, oy   = rules.snap(origin[0]), rules.snap(origin[1])
     if not (rules.on_grid(origin[0]) and rules.on_grid(origin[1])):
@@ -292,6 +293,17 @@ def draw(cell: gdstk.Cell, plan: Plan, origin: tuple[float, float]) -> tuple[dic
             box = plan.finger(finger)
             put("poly", rect(box[0], -rules.POLY_EXTEND_DIFF, box[2], params.w_um + rules.POLY_EXTEND_DIFF))
 
+    # Met1 over the strips of strapped rows
+    for row in plan.above + plan.below:
+        if row.name not in strapped:
+            continue
+        for box in strip_straps(plan, spans, row):
+            cuts = cuts_along_strip(box, spans[row.name], row in plan.above)
+            if cuts:
+                put("met1", box)
+            for cut in cuts:
+                put("mcon", cut)
+
     # Met1 straps
     for name, span in spans.items():
         straps[name] = put("met1", rect(left, span[0], right, span[1]))
@@ -299,22 +311,65 @@ def draw(cell: gdstk.Cell, plan: Plan, origin: tuple[float, float]) -> tuple[dic
     return straps, bounds(drawn), rect(left + ox, oy, right + ox, params.w_um + oy), nwell
 
 
+def strip_straps(plan: Plan, spans: dict, row: Row) -> list[Rect]:
+    """Met1 along each strip of a source or drain row, from its strap across the diffusion.
+
+    The li1 of a strip is about 13 ohm a square, so a wide finger's current crosses hundreds
+    of ohms of it; met1 over the strip, contacted along its length, carries it instead.
+    """
+    upward = row in plan.above
+    side, other = (plan.above, plan.below) if upward else (plan.below, plan.above)
+    if row.gate or side[0] is not row:
+        raise ValueError(f"{plan.params.kind}: only the source or drain row next to the diffusion can be strapped")
+    span = spans[row.name]
+    if upward:
+        low = spans[other[0].name][1] + rules.MET1_SPACE if other else 0.0
+        high = span[1]
+    else:
+        low = span[0]
+        high = spans[other[0].name][0] - rules.MET1_SPACE if other else plan.params.w_um
+    boxes = []
+    for strip in row.members:
+        x0 = plan.strip_contact_x(strip)
+        boxes.append(rect(x0 - rules.MET1_ENCLOSE_MCON, low, x0 + rules.LICON_SIZE + rules.MET1_ENCLOSE_MCON, high))
+    return boxes
+
+
+def cuts_along_strip(box: Rect, strap: tuple, upward: bool) -> list[Rect]:
+    """Mcon cuts on a strip's met1 over the diffusion, clear of the cut in its strap."""
+    low  = box[1] + rules.MET1_ENCLOSE_MCON_END
+    high = box[3] - rules.MET1_ENCLOSE_MCON_END
+    if upward:
+        high = min(high, strap[0] + ROW_INSET - rules.MCON_SPACE)
+    else:
+        low = max(low, strap[1] - ROW_INSET + rules.MCON_SPACE)
+    count, offset = cut_row(high - low, rules.MCON_SIZE, rules.MCON_SPACE, 0.0)
+    x0 = box[0] + rules.MET1_ENCLOSE_MCON
+    cuts = []
+    for index in range(count):
+        y0 = rules.snap(low + offset + index * (rules.MCON_SIZE + rules.MCON_SPACE))
+        cuts.append(rect(x0, y0, x0 + rules.MCON_SIZE, y0 + rules.MCON_SIZE))
+    return cuts
+
+
 # ================================================================================================
 # Single device
 # ================================================================================================
 
-def draw_mos(cell: gdstk.Cell, params: MosParams, origin: tuple[float, float] = (0.0, 0.0)) -> MosPorts:
+def draw_mos(cell: gdstk.Cell, params: MosParams, origin: tuple[float, float] = (0.0, 0.0),
+             strap_sources: bool = False) -> MosPorts:
     """One transistor with its fingers in one diffusion whose lower left corner is at origin.
 
     Sources are the even strips counted from the left and meet the strap below the diffusion;
-    drains meet the strap above it, and the gate strap lies above the drain strap.
+    drains meet the strap above it, and the gate strap lies above the drain strap. With
+    strap_sources, met1 runs along each source strip as well.
     """
     strips = range(params.fingers + 1)
     plan   = Plan(params,
                   above=[Row("d", False, tuple(s for s in strips if s % 2)),
                          Row("g", True, tuple(range(params.fingers)))],
                   below=[Row("s", False, tuple(s for s in strips if s % 2 == 0))])
-    straps, bbox, diffusion, nwell = draw(cell, plan, origin)
+    straps, bbox, diffusion, nwell = draw(cell, plan, origin, ("s",) if strap_sources else ())
     return MosPorts(straps, bbox, diffusion, nwell)
 
 

@@ -117,3 +117,18 @@ def vgs_of_diode(kind: str, corner: str, w_um: float, l_um: float, current_a: fl
     for _ in range(DIODE_STEPS):
         vgs = solve(kind, corner, w_um, l_um, current_a, vgs, 0.0).vgs
     return vgs
+
+
+# The table's least VDS, 50 mV, is two thermal voltages, so a triode device's gds there is well
+# under its conductance at VDS = 0. The drain current through the origin, fitted as g0 VDS + c VDS^2
+# to the table's two lowest VDS nodes, gives that conductance in every region of inversion,
+# which gm + gmbs in saturation does not on short channels.
+LOW_VDS_V = (0.05, 0.15)
+
+
+def channel_conductance_w(kind: str, corner: str, l_um: float, vgs: float, vbs: float) -> float:
+    """Conductance per um of width of a device at VDS = 0, in S/um."""
+    v1, v2 = LOW_VDS_V
+    i1 = quantity_at(kind, corner, "id_w", l_um, vgs, v1, vbs)
+    i2 = quantity_at(kind, corner, "id_w", l_um, vgs, v2, vbs)
+    return (i1 * v2 ** 2 - i2 * v1 ** 2) / (v1 * v2 * (v2 - v1))

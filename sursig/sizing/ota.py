@@ -5,15 +5,16 @@ import dataclasses
 import math
 from dataclasses import dataclass, field
 
-from sursig.cells.bias import BiasParams
+from sursig.cells.bias import BiasParams, Refresh
 from sursig.cells.devices import Device
 from sursig.cells.network import NetworkParams, mim_capacitance_f
-from sursig.cells.ota import OtaParams
+from sursig.cells.ota import ClassAb, OtaParams
 from sursig.equations import noise as noise_equations
 from sursig.layout import rules
-from sursig.predict import MIM_CA_F_PER_UM2, MIM_DW_UM, Figures, PredictionError, figures, mim_f
+from sursig.predict import MIM_CA_F_PER_UM2, MIM_DW_UM, Figures, PredictionError, figures, mim_f, width
 from sursig.gmid.table import TableError
-from sursig.sizing.operating import BOLTZMANN, OperatingError, density_at, quantity_at, temperature_k
+from sursig.sizing.operating import (BOLTZMANN, OperatingError, channel_conductance_w, density_at, quantity_at, solve,
+                                     temperature_k)
 
 ITERATIONS      = 12
 BIAS_LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0)
@@ -109,6 +110,8 @@ def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple
     the pair's and the folding branch's current on Cc, the second stage's load carries slew_margin
     times that rate on the load and Cc, and the second pole stays pole_ratio above the crossover.
     """
+    if spec.class_ab is not None:
+        return speed_class_ab(spec, beta, c_c, c_load, c_first)
     roles = spec.roles
     fold = spec.currents.fold_share
     window = settling_window_s(spec)
@@ -133,6 +136,43 @@ def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple
                           f"{window * 1e9:.1f} ns window: the first stage cannot slew fast enough at any "
                           f"loop speed with currents.fold_share = {fold:g}")
     return best[1:]
+
+
+def speed_class_ab(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple[float, float, float]:
+    """tau, pair current and quiescent second-stage current of the class-AB form.
+
+    The push-pull load follows the first stage, so the second stage needs only the gm of its
+    second pole. While the differential output slews, one side's first stage sinks the pair's
+    current from Cc and the other sources the top sources' current, so the differential output
+    slews at their sum on Cc and the common mode takes their difference.
+    """
+    roles  = spec.roles
+    ab     = spec.class_ab
+    window = settling_window_s(spec)
+    budget = spec.budget.dynamic_mv * 1e-3
+    gm_id_second = roles["driver"].gm_id + ab.coupling_share * ab.load.gm_id
+    best = None
+    for index in range(TAU_STEPS):
+        tau = window / 40 * (1 + 9 * index / (TAU_STEPS - 1))
+        pair_a = c_c / (beta * tau * roles["pair"].gm_id)
+        slew = (1.0 + min(1.0, ab.fold_share)) * pair_a / c_c
+        if dynamic_error_v(window, tau, slew * tau, spec.signal.step_v) > budget:
+            continue
+        pole = spec.budget.pole_ratio / (2 * math.pi * tau)
+        gm_second = 2 * math.pi * pole * (c_first * c_load + c_c * (c_first + c_load)) / c_c
+        second_a = gm_second / gm_id_second
+        total = 2 * pair_a * (1 + ab.fold_share) + 2 * second_a
+        if best is None or total < best[0]:
+            best = (total, tau, pair_a, second_a)
+    if best is None:
+        raise SizingError(f"budget.dynamic_mv = {spec.budget.dynamic_mv:g} cannot be met in the "
+                          f"{window * 1e9:.1f} ns window: the first stage cannot slew fast enough at any "
+                          f"loop speed with class_ab.fold_share = {ab.fold_share:g}")
+    return best[1:]
+
+
+def fold_share(spec) -> float:
+    return spec.currents.fold_share if spec.class_ab is None else spec.class_ab.fold_share
 
 
 # ================================================================================================
@@ -167,6 +207,14 @@ def diode_for(kind: str, corner: str, vgs: float, current_a: float, first_l_um: 
                       f"at {current_a * 1e6:.1f} uA")
 
 
+def diode_vgs(kind: str, corner: str, w_um: float, l_um: float, current_a: float, vbs: float) -> float:
+    """A diode-connected device's VGS at current_a with its body vbs below its source."""
+    vgs = 0.6
+    for _ in range(8):
+        vgs = solve(kind, corner, w_um, l_um, current_a, vgs, vbs).vgs
+    return vgs
+
+
 def miller_side_um(c_c_f: float) -> float:
     return rules.snap_up(math.sqrt(c_c_f / MIM_CA_F_PER_UM2) - MIM_DW_UM)
 
@@ -181,7 +229,7 @@ def build(spec, c_c_f: float, pair_a: float, second_a: float, c_in_f: float) -> 
     roles   = spec.roles
     vdd, out_cm, in_cm = spec.signal.vdd_v, spec.signal.output_cm_v, spec.signal.input_cm_v
     margin  = spec.margins.fold_node_mv * 1e-3
-    fold_a  = spec.currents.fold_share * pair_a
+    fold_a  = fold_share(spec) * pair_a
     sink_a  = pair_a + fold_a
     reference = spec.currents.reference_ua * 1e-6
     branch  = spec.currents.bias_branch_ua * 1e-6
@@ -230,18 +278,53 @@ def build(spec, c_c_f: float, pair_a: float, second_a: float, c_in_f: float) -> 
                            roles["cascode_n"].l_um)
     diode_vbpc = diode_for("pfet", nominal, vdd - vbpc, reference, roles["cascode_p"].l_um)
 
-    # nulling device in triode, 1/gm of the driver
-    gm_driver = roles["driver"].gm_id * second_a
-    gds_w = quantity_at("nfet", nominal, "gds_w", NULL_L_UM, vdd - first, 0.0, -first)
-    null = spread(gm_driver / gds_w, NULL_L_UM, NULL_FINGER_UM)
+    # nulling device in triode: gate at the supply and 1/gm of the driver in class A; in class AB
+    # null_ratio over the second stage's gm, its gate biased by a twin in saturation above a replica
+    # of the driver, so that the zero stays where it is put over process and temperature
+    null_bias = None
+    if spec.class_ab is None:
+        conductance_w = channel_conductance_w("nfet", nominal, NULL_L_UM, vdd - first, -first)
+        null = spread(roles["driver"].gm_id * second_a / conductance_w, NULL_L_UM, NULL_FINGER_UM)
+    else:
+        ab = spec.class_ab
+        # half a sink finger from vbn, into a weakly inverted pfet diode and its mirror
+        null_mirror = Device(snap_up(ref_w / 2), roles["sink"].l_um, ref_fingers)
+        bias_a = reference / 2
+        source_vgs, source_id = density_at("pfet", nominal, ab.null_source.gm_id, ab.null_source.l_um, 0.3, 0.0)
+        null_source = spread(bias_a / source_id, ab.null_source.l_um, ab.null_source.finger_um)
+        null_replica = Device(snap_up(bias_a / id_driver), roles["driver"].l_um, 1)
+        null_diode = spread(bias_a / (ab.null_density * 1e-6), ab.null_l_um, NULL_FINGER_UM)
+        twin_vgs = diode_vgs("nfet", nominal, width(null_diode), ab.null_l_um, bias_a, -first)
+        conductance_w = channel_conductance_w("nfet", nominal, ab.null_l_um, twin_vgs, -first)
+        conductance = (roles["driver"].gm_id + ab.coupling_share * ab.load.gm_id) * second_a / ab.null_ratio
+        null = spread(conductance / conductance_w, ab.null_l_um, NULL_FINGER_UM)
+        null_bias = {"null_mirror": null_mirror, "null_bias": null_source, "null_source": null_source,
+                     "null_diode": null_diode, "null_replica": null_replica}
+
+    # the class-AB load, its refresh diode on one reference current, and its coupling capacitor
+    class_ab, refresh = None, None
+    if spec.class_ab is not None:
+        ab = spec.class_ab
+        load_vgs, load_id = density_at("pfet", nominal, ab.load.gm_id, ab.load.l_um, vdd - out_cm, 0.0)
+        ab_w, ab_fingers = family(reference, load_id, ab.load.finger_um, ab.load.l_um)
+        # The diode sits at VDS = VSG and the load at the output common mode, so the load carries
+        # more than its width's share of the reference.
+        diode_id = quantity_at("pfet", nominal, "id_w", ab.load.l_um, load_vgs, load_vgs, 0.0)
+        per_finger = reference / ab_fingers * load_id / diode_id
+        load = Device(ab_w, ab.load.l_um, max(1, round(second_a / per_finger)))
+        load_cgg = quantity_at("pfet", nominal, "cgg_w", ab.load.l_um, load_vgs, vdd - out_cm, 0.0) * width(load)
+        coupling = miller_side_um(ab.coupling_share / (1 - ab.coupling_share) * load_cgg)
+        class_ab = ClassAb(coupling_w_um=coupling, coupling_l_um=coupling,
+                           refresh_n=ab.refresh_n, refresh_p=ab.refresh_p, **null_bias)
+        refresh = Refresh(mirror=reference_n, diode=Device(ab_w, ab.load.l_um, ab_fingers))
 
     side = miller_side_um(c_c_f)
     ota = OtaParams(tail=tail, pair=pair, sink=sink, cascode_n=cascode_n, cascode_p=cascode_p,
                     source_p=source_p, driver=driver, load=load, null=null,
                     reset_n=spec.resets.reset_n, reset_p=spec.resets.reset_p,
-                    miller_w_um=side, miller_l_um=side)
+                    miller_w_um=side, miller_l_um=side, class_ab=class_ab)
     bias = BiasParams(reference_n=reference_n, mirror_n=reference_n, diode_p=diode_p, mirror_p=mirror_p,
-                      cascode_n=diode_vbnc, cascode_p=diode_vbpc)
+                      cascode_n=diode_vbnc, cascode_p=diode_vbpc, refresh=refresh)
     units = cs_units(spec, c_in_f)
     c_total = 2 * mim_capacitance_f(spec.network.mim_side_um, units)
     network = NetworkParams(mim_side_um=spec.network.mim_side_um, cs_units=units, cf_units=units,
@@ -270,12 +353,13 @@ def size_at(spec) -> Design:
     log    = []
     design = None
     pair_scale = second_scale = 1.0
+    previous = None
 
     for iteration in range(ITERATIONS):
         # the loop speed and second-stage current that settle with the least current
         c_f_guess = mim_capacitance_f(spec.network.mim_side_um, cs_units(spec, c_in))
         c_load = (spec.network.cload_pf + spec.network.csense_pf) * 1e-12 + c_f_guess * (1 - beta)
-        c_first = design.nominal.ops["driver"].cgg if design else 0.2e-12
+        c_first = design.nominal.c_first_f if design else 0.2e-12
         tau, pair_a, second_a = speed(spec, beta, c_c, c_load, c_first)
         f_c = 1 / (2 * math.pi * tau)
         pair_a, second_a = pair_a * pair_scale, second_a * second_scale
@@ -307,7 +391,11 @@ def size_at(spec) -> Design:
         speed_scale = f_c / settling.crossover_hz
         pole_scale = max(1.0, spec.budget.pole_ratio * f_c / settling.second_pole_hz)
         c_in, beta = corners[nominal].c_in_f, corners[nominal].beta
-        if iteration and max(abs(scale - 1), abs(speed_scale - 1), pole_scale - 1) < TOLERANCE:
+        # The first-stage output's capacitance moves the second stage's current, so the currents
+        # must also have settled from the last iteration.
+        moved = max(abs(pair_a / previous[0] - 1), abs(second_a / previous[1] - 1)) if previous else 1.0
+        previous = (pair_a, second_a)
+        if iteration and max(abs(scale - 1), abs(speed_scale - 1), pole_scale - 1, moved) < TOLERANCE:
             break
         c_c = c_c * scale
         pair_scale *= speed_scale
@@ -365,3 +453,37 @@ def size(spec) -> Design:
 
 def with_noise(spec, ota_uvrms: float):
     return dataclasses.replace(spec, budget=dataclasses.replace(spec.budget, ota_uvrms=ota_uvrms))
+
+
+# ================================================================================================
+# Forms
+# ================================================================================================
+
+FORMS = {"class_ab": "class-AB second stage", "class_a": "class-A second stage"}
+
+
+def meets(design: Design) -> tuple[bool, bool]:
+    """Whether the design keeps the current budget and the OTA noise aim of its search."""
+    spec = design.spec
+    aim = design.search[0][0] if design.search else spec.budget.ota_uvrms
+    noise = design.corners[spec.corners.noise].ota_noise_uvrms
+    return supply_a(design) <= spec.budget.current_ma * 1e-3, noise <= aim * 1.001
+
+
+def size_forms(spec) -> list[tuple[str, Design]]:
+    """Both forms sized to the same specification, best first.
+
+    A form that keeps the current budget ranks first, then one that meets the noise aim, then the
+    one of least current.
+    """
+    if spec.class_ab is None:
+        raise SizingError("specs/stage.toml has no [class_ab] section, so only the class-A form can be sized")
+    return rank_forms([("class_ab", size(spec)), ("class_a", size(dataclasses.replace(spec, class_ab=None)))])
+
+
+def rank_forms(forms: list) -> list:
+    def rank(entry):
+        current_met, noise_met = meets(entry[1])
+        return (not current_met, not noise_met, supply_a(entry[1]))
+
+    return sorted(forms, key=rank)

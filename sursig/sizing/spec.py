@@ -114,6 +114,19 @@ class Resets:
 
 
 @dataclass(frozen=True)
+class ClassAbChoices:
+    fold_share:     float       # top sources over the pair's current
+    coupling_share: float       # coupling capacitance over itself and the load's gate
+    null_ratio:     float       # nulling resistance times the second stage's gm
+    null_l_um:      float       # nulling devices and their twin
+    null_density:   float       # the twin's current over its width, uA/um
+    null_source:    Role        # the pfet that feeds the twin
+    load:           Role        # the push-pull load
+    refresh_n:      Device
+    refresh_p:      Device
+
+
+@dataclass(frozen=True)
 class StageSpec:
     limits:   Limits
     clock:    Clock
@@ -125,6 +138,7 @@ class StageSpec:
     currents: Currents
     margins:  Margins
     resets:   Resets
+    class_ab: ClassAbChoices | None = None
 
 
 # ================================================================================================
@@ -206,7 +220,7 @@ def read_choices(path: Path, limits: Limits) -> StageSpec:
     known = ("clock", "signal", "budget", "corners", "network", "roles", "currents", "margins", "resets")
     for name in known:
         section(table, name, path)
-    unknown = sorted(set(table) - set(known))
+    unknown = sorted(set(table) - set(known) - {"class_ab"})
     if unknown:
         raise SpecError(f"{path}: unknown sections {', '.join(unknown)}")
 
@@ -303,7 +317,45 @@ def read_choices(path: Path, limits: Limits) -> StageSpec:
         raise SpecError(f"resets: unknown entries {', '.join(unknown)}")
     resets = Resets(device("resets.reset_n", resets_table.get("reset_n"), "nfet"),
                     device("resets.reset_p", resets_table.get("reset_p"), "pfet"))
-    return StageSpec(limits, clock, signal, budget, corners, network, roles, currents, margins, resets)
+    class_ab = read_class_ab(table["class_ab"], path) if "class_ab" in table else None
+    return StageSpec(limits, clock, signal, budget, corners, network, roles, currents, margins, resets, class_ab)
+
+
+# The push-pull load carries the rising output, so the first stage may fold less than the pair's
+# current; the falling output then slews at the top sources' current on Cc, which the tool counts.
+def read_class_ab(entry, path: Path) -> ClassAbChoices:
+    if not isinstance(entry, dict):
+        raise SpecError(f"{path}: section [class_ab] must be a table")
+    entry = dict(entry)
+    known = ("fold_share", "coupling_share", "null_ratio", "null_l_um", "null_density_ua_um", "null_source", "load",
+             "refresh_n", "refresh_p")
+    unknown = sorted(set(entry) - set(known))
+    if unknown:
+        raise SpecError(f"class_ab: unknown entries {', '.join(unknown)}")
+    for name in known:
+        if name not in entry:
+            raise SpecError(f"class_ab.{name} is missing")
+    fold = number("class_ab.fold_share", entry["fold_share"], 0.0, 10.0)
+    share = number("class_ab.coupling_share", entry["coupling_share"], 0.0)
+    null_ratio = number("class_ab.null_ratio", entry["null_ratio"], 0.0, 10.0)
+    null_l_um = number("class_ab.null_l_um", entry["null_l_um"], 0.15, 4.0, inclusive_low=True)
+    null_density = number("class_ab.null_density_ua_um", entry["null_density_ua_um"], 0.0, 100.0)
+    if share >= 1.0:
+        raise SpecError(f"class_ab.coupling_share = {share:g} must be under 1")
+    roles = {}
+    for name in ("load", "null_source"):
+        if not isinstance(entry[name], dict):
+            raise SpecError(f"class_ab.{name} must be a table of gm_id, l_um and finger_um")
+        roles[name] = plain(Role, entry[name], f"class_ab.{name}", {"gm_id": (0.0, 40.0)})
+        try:
+            Mos(f"class_ab.{name}", "pfet", "d", "g", "s", "b", max(roles[name].finger_um, 0.42), roles[name].l_um, 1)
+        except SizeError as error:
+            raise SpecError(f"class_ab.{name}: {error}") from None
+    load = roles["load"]
+    if load.finger_um < 0.42:
+        raise SpecError(f"class_ab.load.finger_um = {load.finger_um:g} is under the 0.42 um minimum width")
+    return ClassAbChoices(fold, share, null_ratio, null_l_um, null_density, roles["null_source"], load, device("class_ab.refresh_n", entry["refresh_n"], "nfet"),
+                          device("class_ab.refresh_p", entry["refresh_p"], "pfet"))
 
 
 def load(limits_path: str | Path = "signoff/mdac.limits.toml", choices_path: str | Path = "specs/stage.toml") -> StageSpec:

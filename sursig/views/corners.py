@@ -32,6 +32,9 @@ NETWORK_COLUMNS = [
     ("ota_loop",      "crossover_mhz",   "Crossover (MHz)",    "{:.1f}"),
     ("ota_loop",      "pm_deg",          "Phase margin (deg)", "{:.0f}"),
     ("ota_loop",      "supply_ma",       "Supply (mA)",        "{:.3f}"),
+    ("ota_loop",      "second_p_ua",     "Second p (uA)",      "{:.0f}"),
+    ("ota_loop",      "second_n_ua",     "Second n (uA)",      "{:.0f}"),
+    ("ota_refresh",   "refresh_error_mv", "Refresh (mV)",      "{:.2f}"),
 ]
 
 
@@ -149,7 +152,7 @@ def render(run: Path, limits: Path) -> str:
         "------",
         "",
         *textwrap.wrap(
-            "The figures below come from the ota_ac, ota_loop and sampled_noise benches in the run "
+            "The figures below come from the ota_ac, ota_loop, ota_refresh and sampled_noise benches in the run "
             f"``signoff run signoff/mdac_pvt.toml``, on the netlists of the ota and bias cells extracted {extracted}, "
             "at the eleven corners of signoff/mdac_pvt.limits.toml. The run's verdict line was "
             f"``SIGNOFF {verdict}``, which covers every row of the stage, most of which are open until "
@@ -186,7 +189,10 @@ def render(run: Path, limits: Path) -> str:
             "with the switches, the CMFB's sensing capacitors and the next stage's load, and the "
             "sampled_noise bench of the tracking network. The OTA noise part is referred to the input, "
             "and the step error is the differential output 25 ns after the sampling instant less its "
-            "settled value, after a 0.8 V differential step.", width=96, break_on_hyphens=False),
+            "settled value, after a 0.8 V differential step that follows a period ending at the opposite "
+            "full-scale residue. Each side's second-stage current is read at the same instant. The refresh "
+            "error is ota_refresh's largest difference between a coupled load gate and vbab at the end of "
+            "a p1 that starts with the gates 0.3 V from their bias.", width=96, break_on_hyphens=False),
         "",
     ]
     header = ["Corner"] + [title for _, _, title, _ in NETWORK_COLUMNS]

@@ -23,7 +23,9 @@ GROUPS = {
     "driver":    ("drv_p", "drv_n"),
     "load":      ("load_p", "load_n"),
     "null":      ("null_p", "null_n"),
+    "refresh":   ("refn_p", "refn_n", "refp_p", "refp_n"),
 }
+OPTIONAL = {"refresh"}      # the class-A form has no refresh switches
 CONTRIBUTION = re.compile(r"^onoise_total\.m\.xota\.x(\w+?)\.msky130_fd_pr__[np]fet_01v8_lvt\s*=\s*(\S+)\s*$")
 
 
@@ -60,6 +62,8 @@ def simulated(deck: Path, work: Path) -> dict:
     shares = {}
     for group, names in GROUPS.items():
         missing = [name for name in names if name not in powers]
+        if group in OPTIONAL and len(missing) == len(names):
+            continue
         if missing:
             raise SharesError(f"no integrated noise for {', '.join(missing)}")
         shares[group] = sum(powers[name] for name in names) / total
@@ -74,7 +78,7 @@ def predicted(figures) -> dict:
     total = first + second
     factor_1 = figures.noise_factor_1 * ops["pair"].gm
     shares = {name: first * ops[name].noise_current / factor_1 / total for name in ("pair", "sink", "source_p")}
-    factor_2 = figures.noise_factor_2 * ops["driver"].gm
+    factor_2 = figures.noise_factor_2 * (figures.second_gm_s or ops["driver"].gm)
     for name in ("driver", "load"):
         shares[name] = second * ops[name].noise_current / factor_2 / total * figures.noise_factor_2 / (figures.noise_factor_2 + 1)
     shares["other"] = 1 - sum(shares.values())
@@ -99,7 +103,7 @@ def main(argv=None) -> int:
         print(f"noise_shares: {error}", file=sys.stderr)
         return 1
     print("group       ngspice  tool")
-    for group in list(GROUPS) + ["other"]:
+    for group in [name for name in GROUPS if name in sim] + ["other"]:
         tool_share = f"{100 * tool[group]:5.1f} %" if group in tool else "      -"
         print(f"{group:<10}  {100 * sim[group]:5.1f} %  {tool_share}")
     return 0

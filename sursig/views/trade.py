@@ -14,7 +14,7 @@ class TradeError(ValueError):
 
 
 def sweep(spec, budgets=BUDGETS_UVRMS) -> list[dict]:
-    """The tool's design at each OTA noise budget, judged at the noise corner."""
+    """The tool's design of spec's form at each OTA noise budget, judged at the noise corner."""
     from sursig.sizing import ota as sizing
 
     points = []
@@ -48,15 +48,16 @@ def simulated(run: Path, corners: list[str]) -> list[dict]:
     return points
 
 
-def plot(points: list[dict], measured: list[dict], out: Path, aim_uvrms: float, aim_ma: float):
+def plot(forms: dict, measured: list[dict], out: Path, aim_uvrms: float, aim_ma: float):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=110)
-    axes.plot([point["noise_uvrms"] for point in points], [point["worst_ma"] for point in points], "o-",
-              label="sizing tool, current set by the mirror ratios")
+    for label, points in forms.items():
+        axes.plot([point["noise_uvrms"] for point in points], [point["worst_ma"] for point in points], "o-",
+                  label=f"sizing tool, {label}")
     for point in measured:
         axes.plot(point["noise_uvrms"], point["supply_ma"], "kx", label="ota_loop" if point is measured[0] else None)
         axes.annotate(point["corner"], (point["noise_uvrms"], point["supply_ma"]), textcoords="offset points",
@@ -83,18 +84,21 @@ def main(argv=None) -> int:
 
     try:
         spec = stage_spec.load()
-        points = sweep(spec)
+        forms = {"class-AB second stage": sweep(spec)} if spec.class_ab is not None else {}
+        forms["class-A second stage"] = sweep(dataclasses.replace(spec, class_ab=None))
         measured = simulated(Path(args.run), args.corners.split(",")) if args.run else []
     except (ValueError, OSError) as error:
         print(f"trade: {error}", file=sys.stderr)
         return 1
-    print("budget_uvrms  noise_uvrms  nominal_ma  worst_ma  miller_pf  factor_1")
-    for point in points:
-        print(f"{point['budget_uvrms']:12.1f}  {point['noise_uvrms']:11.1f}  {point['nominal_ma']:10.3f}  "
-              f"{point['worst_ma']:8.3f}  {point['miller_pf']:9.3f}  {point['factor_1']:8.2f}")
+    for label, points in forms.items():
+        print(label)
+        print("budget_uvrms  noise_uvrms  nominal_ma  worst_ma  miller_pf  factor_1")
+        for point in points:
+            print(f"{point['budget_uvrms']:12.1f}  {point['noise_uvrms']:11.1f}  {point['nominal_ma']:10.3f}  "
+                  f"{point['worst_ma']:8.3f}  {point['miller_pf']:9.3f}  {point['factor_1']:8.2f}")
     for point in measured:
         print(f"simulated {point['corner']}: {point['noise_uvrms']:.1f} uVrms at {point['supply_ma']:.3f} mA")
-    plot(points, measured, Path(args.out), spec.budget.ota_uvrms, spec.budget.current_ma)
+    plot(forms, measured, Path(args.out), spec.budget.ota_uvrms, spec.budget.current_ma)
     print(f"wrote {args.out}")
     return 0
 

@@ -59,8 +59,8 @@ mirror_p         = { gm_id = 10.0, l_um = 1.0 , finger_um = 12.0 }
 
 # Devices that no role's gm/ID sets: the p1 reset transmission gates of the OTA.
 [resets]
-reset_n          = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-reset_p          = { w_um = 2.0, l_um = 0.35, fingers = 1 }
+reset_n          = { w_um = 5.0, l_um = 0.15, fingers = 8 }
+reset_p          = { w_um = 5.0, l_um = 0.35, fingers = 8 }
 
 [currents]
 fold_share       = 1.0       # folding-branch current over the pair's

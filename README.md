@@ -7,9 +7,12 @@ bootstrapped NMOS input switch, on nfet_01v8_lvt, pfet_01v8_lvt and cap_mim_m3_1
 converts at 20 MS/s with a full scale of 1.6 Vpp differential.
 
 The OTA and its bias are sized by `sursig size` from the specification and built through the whole
-flow: a typed generator writes their netlists and layouts, and `signoff` checks DRC, LVS,
-extraction with wire resistance and capacitance, and the OTA's open-loop gain after extraction. The
-other cells, benches and views are listed as open items in signoff/pending.
+flow. The tool sizes two forms of the OTA, with a class-A and with a class-AB second stage, ranks
+them, and writes the chosen class-AB form to specs/ota.toml and the class-A form to
+specs/ota_class_a.toml. A typed generator writes their netlists and layouts, and `signoff` checks
+DRC, LVS and extraction with wire resistance and capacitance of both forms and the bias, and the
+chosen OTA's benches after extraction. The other cells, benches and views are listed as open items
+in signoff/pending.
 
 ## 1. Commands
 
@@ -21,8 +24,9 @@ environment in .venv with the packages of pyproject.toml.
 | `make design` | sizes the OTA, its bias and network from the specification (`make size`), writes their netlists and layouts, runs DRC, LVS and extraction, and runs the ota_ac bench on the extracted OTA at tt_27 |
 | `make test`   | runs pytest, then `signoff run signoff/mdac.toml` (tt_27, ss_85 and ff_85)                     |
 
-Other targets are `make size` (specs/ota.toml and doc/sizing.rst from the specification's limits
-and the choices of specs/stage.toml), `make check-prediction` (the sizing's promised gain, f_u,
+Other targets are `make size` (specs/ota.toml, specs/ota_class_a.toml and doc/sizing.rst from the
+specification's limits and the choices of specs/stage.toml), `make parasitics` (the last section of
+doc/sizing.rst, the drawn OTA's wiring at its inner nets), `make check-prediction` (the sizing's promised gain, f_u,
 loop crossover, noise parts and current against ngspice at tt_27), `make netlist`, `make gds`,
 `make tables` (the gm/ID tables of both lvt devices at tt_27, ss_85, ff_85 and ss_m40 in data/gmid,
 with the drain noise), `make check-guard` (the guard-ring check of the OTA's input pair), `make
@@ -42,7 +46,7 @@ The table lists where each part lives.
 
 | Folder          | Contents                                                                    |
 |-----------------|-----------------------------------------------------------------------------|
-| specs/          | the designer's choices (stage.toml) and the sized OTA, bias and network (ota.toml, generated) |
+| specs/          | the designer's choices (stage.toml) and the sized OTA, bias and network (ota.toml and ota_class_a.toml, generated) |
 | data/gmid/      | generated gm/ID tables, committed with the command that made them           |
 | sursig/cells/   | the cells' devices and netlist writers                                      |
 | sursig/layout/  | the drawing primitives, their rules, and the row-and-channel assembler      |
