@@ -385,7 +385,12 @@ Class-AB second stage  0.90 mA           97.2 uVrms, at 0.838 mA         78.0
 =====================  ================  ==============================  ============================
 
 The class-AB form ranks first and is the design in specs/ota.toml. The tool's OTA noise is
-its own count at ff_85; the simulated part is lower (section 3.3).
+its own count at ff_85, and the simulated part is lower (section 3.3). The class-A form of
+specs/ota_class_a.toml is drawn and passes DRC, LVS and extraction, but no bench runs it now.
+An earlier sizing of it at the same 103.9 uVrms, with its driver at 12 S/A, ran through the
+flow in the previous build (``signoff run signoff/mdac_pvt.toml`` at commit 2ae0c42): after
+extraction its OTA part was 91.5, 97.2 and 107.5 uVrms and its step error 2.39, 2.60 and
+2.29 mV at tt_27, ss_85 and ff_85, at 1.28 to 1.32 mA.
 
 3.2 Noise against current
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -51,11 +51,19 @@ def simulated(deck: Path, work: Path) -> dict:
                             timeout=LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
     if result.returncode != 0:
         raise SharesError(f"ngspice failed on the shares deck: {result.stdout[-400:]}")
+    return shares_of(result.stdout)
+
+
+def shares_of(output: str) -> dict:
+    """Each group's share of the integrated noise power that ngspice's print all listed."""
     powers = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = CONTRIBUTION.match(line.strip())
         if match:
-            powers[match.group(1)] = float(match.group(2)) ** 2
+            try:
+                powers[match.group(1)] = float(match.group(2)) ** 2
+            except ValueError:
+                raise SharesError(f"ngspice's line {line.strip()!r} has no number") from None
     if not powers:
         raise SharesError("ngspice listed no OTA device's integrated noise")
     total = sum(powers.values())
