@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from sursig.cells.devices import Device, SizeError, mos, read_params, subckt
+from sursig.cells.devices import Device, mos, read_params_with, subckt
 
 PORTS = ["ibias", "vbp", "vbpc", "vbnc", "vdd", "vss"]
 PORTS_CLASS_AB = ["ibias", "vbp", "vbpc", "vbnc", "vbab", "vdd", "vss"]
@@ -15,10 +15,6 @@ class Refresh:
 
     mirror: Device
     diode:  Device
-
-    @classmethod
-    def from_dict(cls, table: dict) -> "Refresh":
-        return read_params(cls, "bias.refresh", table)
 
 
 @dataclass(frozen=True)
@@ -33,14 +29,7 @@ class BiasParams:
 
     @classmethod
     def from_dict(cls, table: dict) -> "BiasParams":
-        table = dict(table)
-        refresh = table.pop("refresh", None)
-        if refresh is not None and not isinstance(refresh, dict):
-            raise SizeError("bias: refresh must be a table of mirror and diode")
-        plain = read_params(cls, "bias", table)
-        if refresh is None:
-            return plain
-        return cls(**{**plain.__dict__, "refresh": Refresh.from_dict(refresh)})
+        return read_params_with(cls, "bias", table, "refresh", Refresh, "mirror and diode")
 
 
 def ports(p: BiasParams) -> list[str]:

@@ -148,6 +148,18 @@ def read_params(cls, cell: str, table: dict):
     return cls(**values)
 
 
+def read_params_with(cls, cell: str, table: dict, name: str, nested, what: str):
+    """read_params, with an optional sub-table `name` read into the dataclass `nested`."""
+    table = dict(table)
+    entry = table.pop(name, None)
+    if entry is not None and not isinstance(entry, dict):
+        raise SizeError(f"{cell}: {name} must be a table of {what}")
+    plain = read_params(cls, cell, table)
+    if entry is None:
+        return plain
+    return cls(**{**plain.__dict__, name: read_params(nested, f"{cell}.{name}", entry)})
+
+
 def mos(name: str, kind: str, size: Device, drain: str, gate: str, source: str, drawn: str = "alone") -> Mos:
     """A transistor whose body is the supply of its kind."""
     body = "vss" if kind == "nfet" else "vdd"

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from sursig.cells.devices import Device, Mim, SizeError, mos, read_params, subckt
+from sursig.cells.devices import Device, Mim, mos, read_params_with, subckt
 
 PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbp", "vbpc", "vbn", "vbnc", "p1", "p1_b", "vdd", "vss"]
 
@@ -27,10 +27,6 @@ class ClassAb:
     null_diode:    Device       # the nulling devices' twin in saturation
     null_replica:  Device       # the driver at its density, under the twin
 
-    @classmethod
-    def from_dict(cls, table: dict) -> "ClassAb":
-        return read_params(cls, "ota.class_ab", table)
-
 
 @dataclass(frozen=True)
 class OtaParams:
@@ -51,14 +47,8 @@ class OtaParams:
 
     @classmethod
     def from_dict(cls, table: dict) -> "OtaParams":
-        table = dict(table)
-        class_ab = table.pop("class_ab", None)
-        if class_ab is not None and not isinstance(class_ab, dict):
-            raise SizeError("ota: class_ab must be a table of the coupling capacitor and refresh switches")
-        plain = read_params(cls, "ota", table)
-        if class_ab is None:
-            return plain
-        return cls(**{**plain.__dict__, "class_ab": ClassAb.from_dict(class_ab)})
+        return read_params_with(cls, "ota", table, "class_ab", ClassAb,
+                                "the coupling capacitor, refresh switches and nulling bias")
 
 
 def ports(p: OtaParams) -> list[str]:

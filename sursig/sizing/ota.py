@@ -103,6 +103,20 @@ def slew_needed(spec, tau_s: float) -> float:
     return high
 
 
+def second_pole_gm(spec, tau: float, c_c: float, c_load: float, c_first: float) -> float:
+    """The second stage's gm that puts its pole pole_ratio above the loop's crossover."""
+    pole = spec.budget.pole_ratio / (2 * math.pi * tau)
+    return 2 * math.pi * pole * (c_first * c_load + c_c * (c_first + c_load)) / c_c
+
+
+def fastest(spec, best, window: float, fold: str) -> tuple[float, float, float]:
+    if best is None:
+        raise SizingError(f"budget.dynamic_mv = {spec.budget.dynamic_mv:g} cannot be met in the "
+                          f"{window * 1e9:.1f} ns window: the first stage cannot slew fast enough at any "
+                          f"loop speed with {fold}")
+    return best[1:]
+
+
 def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple[float, float, float]:
     """tau, pair current and second-stage current that settle with the least total current.
 
@@ -122,8 +136,7 @@ def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple
         pair_a = c_c / (beta * tau * roles["pair"].gm_id)
         if min(1.0, fold) * pair_a / c_c < needed:
             continue
-        pole = spec.budget.pole_ratio / (2 * math.pi * tau)
-        gm_driver = 2 * math.pi * pole * (c_first * c_load + c_c * (c_first + c_load)) / c_c
+        gm_driver = second_pole_gm(spec, tau, c_c, c_load, c_first)
         # The load must out-slew the first stage, or the rising output cuts the driver off and
         # the first stage's output falls to the rail, which then recovers with an overshoot.
         first_slew = min(1.0, fold) * pair_a / c_c
@@ -131,11 +144,7 @@ def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple
         total = 2 * pair_a * (1 + fold) + 2 * second_a
         if best is None or total < best[0]:
             best = (total, tau, pair_a, second_a)
-    if best is None:
-        raise SizingError(f"budget.dynamic_mv = {spec.budget.dynamic_mv:g} cannot be met in the "
-                          f"{window * 1e9:.1f} ns window: the first stage cannot slew fast enough at any "
-                          f"loop speed with currents.fold_share = {fold:g}")
-    return best[1:]
+    return fastest(spec, best, window, f"currents.fold_share = {fold:g}")
 
 
 def speed_class_ab(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple[float, float, float]:
@@ -158,17 +167,11 @@ def speed_class_ab(spec, beta: float, c_c: float, c_load: float, c_first: float)
         slew = (1.0 + min(1.0, ab.fold_share)) * pair_a / c_c
         if dynamic_error_v(window, tau, slew * tau, spec.signal.step_v) > budget:
             continue
-        pole = spec.budget.pole_ratio / (2 * math.pi * tau)
-        gm_second = 2 * math.pi * pole * (c_first * c_load + c_c * (c_first + c_load)) / c_c
-        second_a = gm_second / gm_id_second
+        second_a = second_pole_gm(spec, tau, c_c, c_load, c_first) / gm_id_second
         total = 2 * pair_a * (1 + ab.fold_share) + 2 * second_a
         if best is None or total < best[0]:
             best = (total, tau, pair_a, second_a)
-    if best is None:
-        raise SizingError(f"budget.dynamic_mv = {spec.budget.dynamic_mv:g} cannot be met in the "
-                          f"{window * 1e9:.1f} ns window: the first stage cannot slew fast enough at any "
-                          f"loop speed with class_ab.fold_share = {ab.fold_share:g}")
-    return best[1:]
+    return fastest(spec, best, window, f"class_ab.fold_share = {ab.fold_share:g}")
 
 
 def fold_share(spec) -> float:
