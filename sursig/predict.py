@@ -140,16 +140,6 @@ def width(size) -> float:
     return size.w_um * size.fingers
 
 
-def replica_twin_vgs(corner: str, twin, current_a: float, replica_v: float) -> float:
-    """The nulling devices' twin, diode-connected on the replica, whose source sits at replica_v."""
-    from sursig.sizing.operating import solve
-
-    vgs = 0.6
-    for _ in range(8):
-        vgs = solve("nfet", corner, width(twin), twin.l_um, current_a, vgs, -replica_v).vgs
-    return vgs
-
-
 def figures(ota, bias, network, spec, corner: str) -> Figures:
     """Every promised figure of the sized OTA and network at one corner."""
     from sursig.equations import noise as noise_equations
@@ -176,7 +166,7 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
         currents["refresh"] = reference * width(bias.refresh.mirror) / width(bias.reference_n)
         # The refresh stores the diode's VSG on the load, whose drain sits at the output common
         # mode, so the load carries the diode's density at its own VDS.
-        from sursig.sizing.operating import quantity_at, vgs_of_diode
+        from sursig.sizing.operating import quantity_at
         diode = bias.refresh.diode
         vsg = vgs_of_diode("pfet", corner, width(diode), diode.l_um, currents["refresh"])
         density = quantity_at("pfet", corner, "id_w", ota.load.l_um, vsg, vdd - out_cm, 0.0)
@@ -261,7 +251,8 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
     if class_ab is not None:
         replica = vgs_of_diode("nfet", corner, width(class_ab.null_replica), class_ab.null_replica.l_um,
                                currents["null"])
-        twin = replica_twin_vgs(corner, class_ab.null_diode, currents["null"], replica)
+        twin = vgs_of_diode("nfet", corner, width(class_ab.null_diode), class_ab.null_diode.l_um, currents["null"],
+                            -replica)
         null_vgs = replica + twin - nodes["first"]
         nodes.update(replica=replica, null_gate=replica + twin)
         ops["null_source"] = solve("pfet", corner, width(class_ab.null_source), class_ab.null_source.l_um,

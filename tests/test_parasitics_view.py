@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # test_parasitics_view.py  wiring capacitance of the inner nets
 # ------------------------------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
@@ -49,6 +50,6 @@ def test_missing_netlist_fails(tmp_path):
 def test_table_marks_nets_the_sizing_does_not_count():
     totals = wiring_f(CASES / "extracted_small.spice")
     text = render(totals, {"first": 300e-15, "fold": None, "coupled": 200e-15, "miller": None, "out": 3e-12}, "tt_27")
-    assert "first_p    300" in text
-    assert "fold_p     not counted" in text
-    assert "4.0" in text
+    assert re.search(r"^first_p\s+300\s+4\.0$", text, re.MULTILINE)
+    assert re.search(r"^fold_p\s+not counted\s+3\.0$", text, re.MULTILINE)
+    assert re.search(r"^coupled_n\s+200\s+4\.0$", text, re.MULTILINE)

@@ -111,18 +111,19 @@ def density_at(kind: str, corner: str, gm_id: float, l_um: float, vds: float, vb
     return vgs, data.at("id_w", l_um, vgs, vds, vbs)
 
 
-def vgs_of_diode(kind: str, corner: str, w_um: float, l_um: float, current_a: float) -> float:
-    """A diode-connected device's VGS at current_a, found where VDS equals VGS."""
+def vgs_of_diode(kind: str, corner: str, w_um: float, l_um: float, current_a: float, vbs: float = 0.0) -> float:
+    """A diode-connected device's VGS at current_a, found where VDS equals VGS, its body vbs from its source."""
     vgs = 0.6
     for _ in range(DIODE_STEPS):
-        vgs = solve(kind, corner, w_um, l_um, current_a, vgs, 0.0).vgs
+        vgs = solve(kind, corner, w_um, l_um, current_a, vgs, vbs).vgs
     return vgs
 
 
 # The table's least VDS, 50 mV, is two thermal voltages, so a triode device's gds there is well
 # under its conductance at VDS = 0. The drain current through the origin, fitted as g0 VDS + c VDS^2
-# to the table's two lowest VDS nodes, gives that conductance in every region of inversion,
-# which gm + gmbs in saturation does not on short channels.
+# to the table's two lowest VDS nodes, gives that conductance within 9 % of ngspice for an
+# L = 0.15 um nfet near threshold, where gm + gmbs in saturation was 2.3 times too high. It reads
+# about 22 % low in weak inversion at L = 0.5 um, where the current still bends below 50 mV.
 LOW_VDS_V = (0.05, 0.15)
 
 

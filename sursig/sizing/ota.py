@@ -13,8 +13,8 @@ from sursig.equations import noise as noise_equations
 from sursig.layout import rules
 from sursig.predict import MIM_CA_F_PER_UM2, MIM_DW_UM, Figures, PredictionError, figures, mim_f, width
 from sursig.gmid.table import TableError
-from sursig.sizing.operating import (BOLTZMANN, OperatingError, channel_conductance_w, density_at, quantity_at, solve,
-                                     temperature_k)
+from sursig.sizing.operating import (BOLTZMANN, OperatingError, channel_conductance_w, density_at, quantity_at,
+                                     temperature_k, vgs_of_diode)
 
 ITERATIONS      = 12
 BIAS_LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0)
@@ -210,14 +210,6 @@ def diode_for(kind: str, corner: str, vgs: float, current_a: float, first_l_um: 
                       f"at {current_a * 1e6:.1f} uA")
 
 
-def diode_vgs(kind: str, corner: str, w_um: float, l_um: float, current_a: float, vbs: float) -> float:
-    """A diode-connected device's VGS at current_a with its body vbs below its source."""
-    vgs = 0.6
-    for _ in range(8):
-        vgs = solve(kind, corner, w_um, l_um, current_a, vgs, vbs).vgs
-    return vgs
-
-
 def miller_side_um(c_c_f: float) -> float:
     return rules.snap_up(math.sqrt(c_c_f / MIM_CA_F_PER_UM2) - MIM_DW_UM)
 
@@ -293,11 +285,11 @@ def build(spec, c_c_f: float, pair_a: float, second_a: float, c_in_f: float) -> 
         # half a sink finger from vbn, into a weakly inverted pfet diode and its mirror
         null_mirror = Device(snap_up(ref_w / 2), roles["sink"].l_um, ref_fingers)
         bias_a = reference / 2
-        source_vgs, source_id = density_at("pfet", nominal, ab.null_source.gm_id, ab.null_source.l_um, 0.3, 0.0)
+        _, source_id = density_at("pfet", nominal, ab.null_source.gm_id, ab.null_source.l_um, 0.3, 0.0)
         null_source = spread(bias_a / source_id, ab.null_source.l_um, ab.null_source.finger_um)
         null_replica = Device(snap_up(bias_a / id_driver), roles["driver"].l_um, 1)
         null_diode = spread(bias_a / (ab.null_density * 1e-6), ab.null_l_um, NULL_FINGER_UM)
-        twin_vgs = diode_vgs("nfet", nominal, width(null_diode), ab.null_l_um, bias_a, -first)
+        twin_vgs = vgs_of_diode("nfet", nominal, width(null_diode), ab.null_l_um, bias_a, -first)
         conductance_w = channel_conductance_w("nfet", nominal, ab.null_l_um, twin_vgs, -first)
         conductance = (roles["driver"].gm_id + ab.coupling_share * ab.load.gm_id) * second_a / ab.null_ratio
         null = spread(conductance / conductance_w, ab.null_l_um, NULL_FINGER_UM)
