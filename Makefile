@@ -8,7 +8,7 @@ RUN     := PYTHONPATH=$(CURDIR) $(PYTHON)
 SURSIG  := $(RUN) -m sursig.cli
 PARAMS  := specs/ota.toml
 CLASS_A := specs/ota_class_a.toml
-CELLS   := ota bias
+CELLS   := ota bias cmfb
 
 NETLISTS := $(CELLS:%=netlists/%.spice) netlists/network.spice netlists/ota_class_a.spice
 GDS      := $(CELLS:%=build/gds/%.gds) build/gds/ota_class_a.gds

@@ -1,16 +1,23 @@
-ota_loop: noise, step settling and loop gain of the OTA in the amplification network
+ota_loop: noise, step settling and loop gain of the OTA and its CMFB in the amplification network
 * ------------------------------------------------------------------------------------------------
-* ota_loop.sp  OTA in the flip-around network, with a bench common-mode loop
+* ota_loop.sp  OTA and CMFB in the flip-around network
 * ------------------------------------------------------------------------------------------------
 * The dc value of each source holds p2 with the DAC at VCM, for op, noise and ac. The transient
-* starts in p1 and runs two periods. The first p2 ends on a full-scale residue of -0.8 V, so the
+* starts in p1 and runs three periods. The first p2 ends on a full-scale residue of -0.8 V, so the
 * p1 that follows must reset the OTA and refresh the class-AB loads from that state. The second
 * p2 steps the DAC by +0.8 V differential at 0.5 ns after the sampling instant plus the decision
-* time.
+* time, and holds for 100 ns, so it ends on a residue of +0.8 V. The third p2 steps the DAC by
+* -0.8 V after its p1. Each measured step is read 25 ns after its sampling instant and again
+* 100 ns after it, still in p2.
 * Each capacitor has a noiseless resistor of tau/C across it, in series with its voltage of p1,
 * so every node held by capacitors has a DC path that keeps the charge of p1, and the network's
-* ratios hold down to DC. The coupled gates of the class-AB loads have a noiseless 1 Gohm path
-* to vbab for the same reason.
+* ratios hold down to DC. Cf's path follows the outputs' difference only. A path that followed
+* their common mode would let the pair's input common mode follow the outputs' at DC, a positive
+* common-mode loop that the stage, whose summing nodes are reset in every p1, does not have, and
+* the operating point latched on it at ss_m40. The CMFB's sense node has a path to the outputs,
+* so the operating point puts it at the output common mode, where its refresh capacitors hold it
+* over the periods. The coupled gates of the class-AB loads have a noiseless 1 Gohm path to vbab
+* for the same reason.
 
 .include ../netlists/network.spice
 
@@ -20,9 +27,7 @@ ota_loop: noise, step settling and loop gain of the OTA in the amplification net
 .param reference_n   = 0.35
 .param ibias_ref     = 10u
 .param tau           = 10u
-.param cm_gain       = 1
-.param cm_time       = 1u
-.param cmc_rest      = 0.9
+.param sense_c       = 0.3p
 
 * clock, with each instant at the middle of its edge
 .param edge              = 0.1n
@@ -41,12 +46,21 @@ ota_loop: noise, step settling and loop gain of the OTA in the amplification net
 .param reset_end         = {sampling + 0.2n}
 .param p2_start          = {sampling + 0.5n}
 .param dac_start         = {sampling + 0.5n + decision}
+.param first_end         = {sampling + hold + 1n}
+.param second_sampling   = {first_end + 0.4n + p1_length - 0.2n}
+.param second_p1_start   = {second_sampling + 0.2n - p1_length}
+.param second_reset_end  = {second_sampling + 0.2n}
+.param second_p2_start   = {second_sampling + 0.5n}
+.param second_dac_start  = {second_sampling + 0.5n + decision}
 
 .csparam previous_read   = {previous_end - edge/2}
 .csparam open_time       = {sampling + edge/2}
 .csparam p2_time         = {p2_start}
 .csparam read_time       = {sampling + half_period}
 .csparam settled_time    = {sampling + hold}
+.csparam second_p2_time  = {second_p2_start}
+.csparam second_read     = {second_sampling + half_period}
+.csparam second_settled  = {second_sampling + hold}
 .csparam stage_over_dac  = {(cs_units + cf_units)/cs_units}
 
 vdd    vdd       0  {supply}
@@ -57,45 +71,64 @@ vvcm   vcm       0  {output_cm}
 vretp  return_p  0  0
 vretn  return_n  0  0
 
-* clock phases, and DAC levels that swap at the start of p1 while the DAC switches are open
+* clock phases, and DAC levels that swap at the start of each p1 while the DAC switches are open
 vp1    p1     0  dc 0         pwl(0 {supply}
 +                             {previous_reset - edge/2} {supply} {previous_reset + edge/2} 0
 +                             {p1_start - edge/2} 0 {p1_start + edge/2} {supply}
-+                             {reset_end - edge/2} {supply} {reset_end + edge/2} 0)
++                             {reset_end - edge/2} {supply} {reset_end + edge/2} 0
++                             {second_p1_start - edge/2} 0 {second_p1_start + edge/2} {supply}
++                             {second_reset_end - edge/2} {supply} {second_reset_end + edge/2} 0)
 vp1b   p1_b   0  dc {supply}  pwl(0 0
 +                             {previous_reset - edge/2} 0 {previous_reset + edge/2} {supply}
 +                             {p1_start - edge/2} {supply} {p1_start + edge/2} 0
-+                             {reset_end - edge/2} 0 {reset_end + edge/2} {supply})
++                             {reset_end - edge/2} 0 {reset_end + edge/2} {supply}
++                             {second_p1_start - edge/2} {supply} {second_p1_start + edge/2} 0
++                             {second_reset_end - edge/2} 0 {second_reset_end + edge/2} {supply})
 vp1e   p1e    0  dc 0         pwl(0 {supply}
 +                             {previous_sampling - edge/2} {supply} {previous_sampling + edge/2} 0
 +                             {p1_start - edge/2} 0 {p1_start + edge/2} {supply}
-+                             {sampling - edge/2} {supply} {sampling + edge/2} 0)
++                             {sampling - edge/2} {supply} {sampling + edge/2} 0
++                             {second_p1_start - edge/2} 0 {second_p1_start + edge/2} {supply}
++                             {second_sampling - edge/2} {supply} {second_sampling + edge/2} 0)
 vp1eb  p1e_b  0  dc {supply}  pwl(0 0
 +                             {previous_sampling - edge/2} 0 {previous_sampling + edge/2} {supply}
 +                             {p1_start - edge/2} {supply} {p1_start + edge/2} 0
-+                             {sampling - edge/2} 0 {sampling + edge/2} {supply})
++                             {sampling - edge/2} 0 {sampling + edge/2} {supply}
++                             {second_p1_start - edge/2} {supply} {second_p1_start + edge/2} 0
++                             {second_sampling - edge/2} 0 {second_sampling + edge/2} {supply})
 vp2    p2     0  dc {supply}  pwl(0 0
 +                             {previous_p2 - edge/2} 0 {previous_p2 + edge/2} {supply}
 +                             {previous_end - edge/2} {supply} {previous_end + edge/2} 0
-+                             {p2_start - edge/2} 0 {p2_start + edge/2} {supply})
++                             {p2_start - edge/2} 0 {p2_start + edge/2} {supply}
++                             {first_end - edge/2} {supply} {first_end + edge/2} 0
++                             {second_p2_start - edge/2} 0 {second_p2_start + edge/2} {supply})
 vp2b   p2_b   0  dc 0         pwl(0 {supply}
 +                             {previous_p2 - edge/2} {supply} {previous_p2 + edge/2} 0
 +                             {previous_end - edge/2} 0 {previous_end + edge/2} {supply}
-+                             {p2_start - edge/2} {supply} {p2_start + edge/2} 0)
++                             {p2_start - edge/2} {supply} {p2_start + edge/2} 0
++                             {first_end - edge/2} 0 {first_end + edge/2} {supply}
++                             {second_p2_start - edge/2} {supply} {second_p2_start + edge/2} 0)
 vp2d   p2d    0  dc {supply}  pwl(0 0
 +                             {previous_dac - edge/2} 0 {previous_dac + edge/2} {supply}
 +                             {previous_end - edge/2} {supply} {previous_end + edge/2} 0
-+                             {dac_start - edge/2} 0 {dac_start + edge/2} {supply})
++                             {dac_start - edge/2} 0 {dac_start + edge/2} {supply}
++                             {first_end - edge/2} {supply} {first_end + edge/2} 0
++                             {second_dac_start - edge/2} 0 {second_dac_start + edge/2} {supply})
 vp2db  p2d_b  0  dc 0         pwl(0 {supply}
 +                             {previous_dac - edge/2} {supply} {previous_dac + edge/2} 0
 +                             {previous_end - edge/2} 0 {previous_end + edge/2} {supply}
-+                             {dac_start - edge/2} {supply} {dac_start + edge/2} 0)
-vdacp  dac_p  0  dc {output_cm} ac 0  pwl(0 {reference_p} {p1_start - edge/2} {reference_p} {p1_start + edge/2} {reference_n})
-vdacn  dac_n  0  dc {output_cm}       pwl(0 {reference_n} {p1_start - edge/2} {reference_n} {p1_start + edge/2} {reference_p})
++                             {dac_start - edge/2} {supply} {dac_start + edge/2} 0
++                             {first_end - edge/2} 0 {first_end + edge/2} {supply}
++                             {second_dac_start - edge/2} {supply} {second_dac_start + edge/2} 0)
+vdacp  dac_p  0  dc {output_cm} ac 0  pwl(0 {reference_p} {p1_start - edge/2} {reference_p} {p1_start + edge/2} {reference_n}
++                                     {second_p1_start - edge/2} {reference_n} {second_p1_start + edge/2} {reference_p})
+vdacn  dac_n  0  dc {output_cm}       pwl(0 {reference_n} {p1_start - edge/2} {reference_n} {p1_start + edge/2} {reference_p}
++                                     {second_p1_start - edge/2} {reference_p} {second_p1_start + edge/2} {reference_n})
 
 * Each half's summing node drives the OTA input that inverts its own output.
 xbias ibias vbp vbpc vbnc vbab vdd vss bias
 xota  gate_n gate_p outp outn cmc vbp vbpc ibias vbnc vbab p1 p1_b p1e p1e_b return_p return_n vdd vss ota
+xcmfb outp outn vcm sense cmc ibias vbpc p1 p1_b p2 p2_b vdd vss cmfb
 
 * loop-gain probes
 vprobe_p  sum_p  gate_p  dc 0 ac 0
@@ -110,8 +143,6 @@ xcf_p    sum_p  cf_p   sky130_fd_pr__cap_mim_m3_1 W={mim_side} L={mim_side} m={c
 xcf_n    sum_n  cf_n   sky130_fd_pr__cap_mim_m3_1 W={mim_side} L={mim_side} m={cf_units} mult={cf_units}
 cp_p     sum_p  0      {cp}
 cp_n     sum_n  0      {cp}
-csense_p outp   sense  {csense}
-csense_n outn   sense  {csense}
 cload_p  outp   0      {cload}
 cload_n  outn   0      {cload}
 
@@ -143,22 +174,14 @@ rcf_p       sum_p           cf_dc_p  {tau/cf_nominal}  noisy=0
 rcf_n       sum_n           cf_dc_n  {tau/cf_nominal}  noisy=0
 vcs_p       cs_dc_p         cs_p     {input_cm - output_cm}
 vcs_n       cs_dc_n         cs_n     {input_cm - output_cm}
-vcf_p       cf_dc_p         cf_p     {input_cm - output_cm}
-vcf_n       cf_dc_n         cf_n     {input_cm - output_cm}
+ecf_p       cf_dc_p         0        value = {input_cm + (v(outp) - v(outn))/2}
+ecf_n       cf_dc_n         0        value = {input_cm - (v(outp) - v(outn))/2}
 rcp_p       sum_p           cmi      {tau/cp}          noisy=0
 rcp_n       sum_n           cmi      {tau/cp}          noisy=0
-rsense_p    outp            sense    {tau/csense}      noisy=0
-rsense_n    outn            sense    {tau/csense}      noisy=0
+rsense_p    outp            sense    {2*tau/sense_c}   noisy=0
+rsense_n    outn            sense    {2*tau/sense_c}   noisy=0
 rcoupled_p  xota.coupled_p  vbab     1g                noisy=0
 rcoupled_n  xota.coupled_n  vbab     1g                noisy=0
-
-* common-mode loop
-* Keep cm_gain near 1: at 10 the common mode oscillates in the transient at ss_m40. The
-* integrator of time constant cm_time leaks below 160 Hz, to a DC gain of 1000.
-ecm   cmc     0  value = {max(0, min(supply, cmc_rest + v(cmhold) - cm_gain*(v(sense) - output_cm)))}
-gcm   cmhold  0  value = {(v(sense) - output_cm)*1n/cm_time}
-ccm   cmhold  0  1n
-rcm   cmhold  0  1meg  noisy=0
 
 * solver
 * Use KLU, which cuts this bench's run on the extracted netlists to about a third. ngspice's
@@ -189,7 +212,7 @@ if abs(output_dm_op) > 0.01
   let failures = failures + 1
 end
 
-* the supply carries the OTA, its bias and the bias reference current
+* the supply carries the OTA, its bias, the CMFB and the bias reference current
 let supply = -vdd#branch*1000
 echo "supply_ma = $&supply"
 
@@ -244,56 +267,88 @@ let pm = 180 + phase_crossover
 echo "crossover_mhz = $&crossover_mhz"
 echo "pm_deg = $&pm"
 
-* previous period, p1, then the step, read 25 ns after the sampling instant and again 100 ns
-* after it, still in p2
+* previous period, p1, then the two measured steps, each read 25 ns after its sampling instant and
+* again 100 ns after it, still in p2
 * A 50 ps step moves step_error_mv by about 1 uV from the 100 ps step, on the schematic and on
 * the extracted netlists at tt_27.
-let stop = settled_time + 1e-9
+let stop = second_settled + 1e-9
 tran 100p $&stop
 let residue   = v(outp) - v(outn)
 let common    = (v(outp) + v(outn))/2 - 0.75
 let excursion = abs(common)
 let coupled   = v(xota.coupled_p) - v(xota.coupled_n)
 let first     = v(xota.first_p) - v(xota.first_n)
-meas tran early find residue at = $&read_time
-meas tran settled find residue at = $&settled_time
-let step_error = abs(early - settled)*1000
+meas tran early_up find residue at = $&read_time
+meas tran settled_up find residue at = $&settled_time
+meas tran early_down find residue at = $&second_read
+meas tran settled_down find residue at = $&second_settled
+let step_error_up   = abs(early_up - settled_up)*1000
+let step_error_down = abs(early_down - settled_down)*1000
+echo "step_error_up_mv = $&step_error_up"
+echo "step_error_down_mv = $&step_error_down"
+let step_error = step_error_up
+if step_error_down > step_error
+  let step_error = step_error_down
+end
 echo "step_error_mv = $&step_error"
 
-* largest error from the read on, which a ringing residue can hide from the single read
-let deviation = abs(residue - settled)
-meas tran step_peak max deviation from = $&read_time to = $&settled_time
-let step_peak_mv = step_peak*1000
+* largest error from each read on, which a ringing residue can hide from the single read
+let deviation_up   = abs(residue - settled_up)
+let deviation_down = abs(residue - settled_down)
+meas tran peak_up max deviation_up from = $&read_time to = $&settled_time
+meas tran peak_down max deviation_down from = $&second_read to = $&second_settled
+let step_peak_mv = peak_up*1000
+if peak_down > peak_up
+  let step_peak_mv = peak_down*1000
+end
 echo "step_peak_mv = $&step_peak_mv"
 
-* previous residue, which must reach -0.8 V within 20 mV
+* residues before each measured step, which must reach -0.8 V and +0.8 V within 20 mV
 meas tran previous_residue find residue at = $&previous_read
 echo "previous_residue_v = $&previous_residue"
+echo "up_residue_v = $&settled_up"
 if abs(previous_residue + 0.8) > 0.02
   echo "residue check failed: previous residue $&previous_residue V is more than 20 mV from -0.8 V"
   let failures = failures + 1
 end
+if abs(settled_up - 0.8) > 0.02
+  echo "residue check failed: residue $&settled_up V after the rising step is more than 20 mV from +0.8 V"
+  let failures = failures + 1
+end
 
-* second-stage current of each side, at the end of the previous p2 and at the read
+* second-stage current of each side, at the end of the previous p2 and at each read
 meas tran previous_p find i(vretp) at = $&previous_read
 meas tran previous_n find i(vretn) at = $&previous_read
 meas tran read_p find i(vretp) at = $&read_time
 meas tran read_n find i(vretn) at = $&read_time
+meas tran read_down_p find i(vretp) at = $&second_read
+meas tran read_down_n find i(vretn) at = $&second_read
 let second_previous_p = previous_p*1e6
 let second_previous_n = previous_n*1e6
 let second_p          = read_p*1e6
 let second_n          = read_n*1e6
+let second_down_p     = read_down_p*1e6
+let second_down_n     = read_down_n*1e6
 echo "second_prev_p_ua = $&second_previous_p"
 echo "second_prev_n_ua = $&second_previous_n"
 echo "second_p_ua = $&second_p"
 echo "second_n_ua = $&second_n"
+echo "second_down_p_ua = $&second_down_p"
+echo "second_down_n_ua = $&second_down_n"
 
-* output common mode at the read and its largest excursion in the measured p2
+* output common mode at each read and its largest excursion in the measured p2s
 meas tran read_cm find common at = $&read_time
-meas tran cm_peak max excursion from = $&p2_time to = $&settled_time
-let output_cm    = read_cm*1000
-let cm_excursion = cm_peak*1000
+meas tran read_down_cm find common at = $&second_read
+meas tran cm_peak_up max excursion from = $&p2_time to = $&settled_time
+meas tran cm_peak_down max excursion from = $&second_p2_time to = $&second_settled
+let output_cm      = read_cm*1000
+let output_cm_down = read_down_cm*1000
+let cm_excursion   = cm_peak_up*1000
+if cm_peak_down > cm_peak_up
+  let cm_excursion = cm_peak_down*1000
+end
 echo "output_cm_mv = $&output_cm"
+echo "output_cm_down_mv = $&output_cm_down"
 echo "cm_excursion_mv = $&cm_excursion"
 
 * differential voltages that the reset and the refresh leave when p1e has fallen

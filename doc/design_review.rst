@@ -7,8 +7,8 @@ Design-review findings
 This table holds the findings of the design review of the plan (R1 to R13), the cases of the
 second review of the plan (S1 and S2), the findings of the first build's review (M and N
 rows, numbered as in that review), the cases of the class-AB plan's review (C1 to C3), the
-findings of one reviewer's read of the class-AB OTA (V1 to V8), and the findings made while
-building the cells (B1 onward).
+findings of one reviewer's read of the class-AB OTA (V1 to V8), the findings of one reviewer's
+read of the CMFB (W1 to W7), and the findings made while building the cells (B1 onward).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row whose part is not built yet names the open item in signoff/pending
 that stands for it.
@@ -340,11 +340,14 @@ that stands for it.
        instant at tt_27, ss_85, ff_85 and ss_m40 (schematic). At ss_m40 the output gate's nfet
        is off and its pfet has about 57 mV of overdrive.
      - high
-     - The reset gates are 8 fingers of 5 um (nfet 0.15 um, pfet 0.35 um long). After
-       extraction the outputs are within 0.1 mV and the first-stage outputs within 1.6 mV at the
-       sampling instant at the CI corners, and each side's second-stage current after the
-       previous residue is 118 to 147 uA, so neither side starves. The refresh opens on p1e,
-       0.2 ns before the reset releases. ota_refresh starts each coupled gate 0.3 V from its
+     - The reset gates are 8 fingers of 5 um (nfet 0.15 um, pfet 0.35 um long). With the CMFB,
+       after extraction the outputs are within 0.16 mV and the first-stage outputs within
+       1.5 mV at the sampling instant at the CI corners, after the -0.8 V residue, and the
+       rising step's p1 restores them from +0.8 V as well (the falling step's error is the
+       rising one's within 0.2 mV). On the schematic at ss_m40 the outputs are left 0.70 mV
+       apart. The first-stage outputs' 1.3 to 1.5 mV after extraction, against 0.005 mV on the
+       schematic, is the drawn OTA's asymmetry (B23). The refresh opens on p1e, 0.2 ns before
+       the reset releases. ota_refresh starts each coupled gate 0.3 V from its
        bias and reads 0.70 to 1.71 mV at the end of p1 at the CI corners (stretch row 2 mV);
        doc/corners.rst gives ss_m40.
      - ota_loop (reset_output_mv, reset_first_mv, second_p_ua and second_n_ua) and ota_refresh
@@ -357,8 +360,9 @@ that stands for it.
      - Measured on the class-AB OTA's extraction: the step error is 1.01, 0.80 and 0.90 mV on
        the schematic and 0.64, 2.09 and 0.18 mV extracted at tt_27, ss_85 and ff_85, a penalty
        of -0.4 to +1.3 mV that does not follow the layout but the common-mode loop (B17). The
-       sizing's settling model is held to the dynamic budget at ss_85, and the step aim is open
-       until the CMFB of the next issue replaces the bench's common-mode loop. The class-AB
+       sizing's settling model is held to the dynamic budget at ss_85. With the real CMFB (M10)
+       the step error is 1.53, 0.14 and 0.19 mV after extraction at tt_27, ss_85 and ff_85, and
+       tt_27's penalty is the drawn OTA's asymmetry (B23). The class-AB
        load's quiescent current is now predicted with its channel-length modulation against
        its refresh diode, 120 uA at tt_27 against 126 to 154 uA after the step in ota_loop.
      - signoff run signoff/mdac.toml (ota_loop). Open: ``sursig:sizing:ota_loop_step``.
@@ -432,10 +436,184 @@ that stands for it.
        correction becomes a differential error: with the bench's behavioural loop at gains of
        1, 2 and 4 the step error at the CI corners ranged from 0.18 to 7.6 mV on the schematic.
      - high
-     - Carried to the CMFB, which is designed with this OTA (M10): its loop, its damping and
-       the path by which the common mode becomes a differential error. A fold share of 0.75
-       halves the common-mode slew but costs 0.98 mA by the tool.
+     - The CMFB is designed with this OTA (M10, B18), and the paths by which the common mode
+       becomes a differential error are B20. A fold share of 0.75 halves the common-mode slew
+       but costs 0.98 mA by the tool.
      - ota_loop (cm_excursion_mv, output_cm_mv). Open: ``sursig:sizing:ota_loop_step``.
+   * - M10
+     - A real switched-capacitor CMFB on the class-AB OTA: sensing straight onto cmc latches,
+       because cmc to the output common mode does not invert (V2), and an exploratory inverting
+       stage left a common-mode loop that undershot by 51 to 80 mV and rang at about 40 ns, with
+       step errors up to 1.81 mV at ss_85.
+     - high
+     - The cmfb cell (B18): MiM sense capacitors on the outputs, MiM refresh capacitors with both
+       plates at vcm in p1 and across the sense capacitors in p2, a MiM divider from the sense
+       node to vss, and an nfet pair on vbn that compares the sense node with vcm and drains into
+       a cascoded pfet diode whose gate is cmc. cm_loop breaks the loop at cmc and measures it at
+       every corner of both runs. ota_loop runs with the cell, two steps of opposite sign, each
+       after the opposite full-scale residue.
+     - cm_loop and ota_loop in signoff/mdac.toml and signoff/mdac_pvt.toml, ota_startup in
+       signoff/mdac_pvt.toml, doc/corners.rst, doc/study.rst section 3.7,
+       tests/test_cm_loop_bench.py, tests/test_ota_loop_bench.py and tests/test_cmfb_cell.py.
+   * - B18
+     - The CMFB's pole at cmc sets how far its loop may reach. With the top sources at L = 1 um
+       their gates put about 1 pF on cmc, and a diode of two top-source fingers (13 uA) gave a
+       loop crossover of 19.7 MHz with 38 degrees of margin and a step error of 2.91 mV at tt_27
+       (schematic).
+     - high
+     - The top sources are sized at L = 0.5 um (specs/stage.toml), which quarters their gate
+       capacitance for the same gm and noise (the tool's gain at +-0.4 V falls 0.4 dB). The
+       36 um divider sets the loop's crossover to 5.0 to 6.2 MHz after extraction, well under
+       the diode's pole, and the margin is 65.9, 66.4 and 63.6 degrees at tt_27, ss_85 and
+       ff_85 (signoff run signoff/mdac.toml), and 62.8 to 70.2 degrees on the schematic over
+       the corners that doc/study.rst section 3.7 gives with each attempt. Extracted at every
+       corner the least margin is 57.7 degrees, at ss_m40_rclow (doc/corners.rst).
+     - cm_loop (cm_pm_deg, stretch row cm_loop_phase_margin, 60 degrees) in both runs. Open:
+       ``sursig:sizing:cm_loop_margin``.
+   * - B19
+     - The CMFB balances where the sense side's diode carries what the top sources need. Sized
+       from the tool's mirrored currents (V1), the diode was a fifth too narrow, and with a
+       tail of twice the balance current the output common mode sat 31 to 74 mV low at the
+       operating point.
+     - medium
+     - The CMFB's sizing takes each mirror's current at its own VDS from the tables (62.2 uA of
+       top-source current at tt_27, within 5 % of ngspice, tested), and the diode has a cascode
+       on vbpc so that it sits near the top sources' VDS. The offset left is +5.0, +11.3 and
+       -14.6 mV at tt_27, ss_85 and ff_85 after extraction and +23.5 mV at ss_m40 on the
+       schematic, from the pair's tail, which follows the sinks while the top sources follow the
+       sinks less half the tail (W3). The fold-current error of the OTA's own prediction stays
+       open under V1.
+     - cm_loop (cm_offset_mv, and its operating-point check of 50 mV), ota_loop (output_cm_mv),
+       tests/test_cmfb_cell.py (test_top_source_current_against_ngspice).
+   * - B20
+     - The common mode becomes a differential error by two paths. The CMFB corrects the common
+       mode through the top sources, which during the step also carry each side's unequal
+       slewing current (B17), and a faster common-mode loop gives a larger error: widening the
+       divider from 18 um to an equivalent 31 um took the step error from 1.24 to 0.74 mV at
+       tt_27 and from 0.61 to 0.23 mV at ff_85. The flip-around and DAC transmission gates have
+       unequal resistance at the two outputs' levels, so the common mode's motion through Cf
+       and Cs drops unequal voltages on them: ideal equal 200 ohm switches in their place took
+       one design's step error from 1.60 to 0.98 mV at tt_27 (schematic).
+     - high
+     - The first path cannot be removed while cmc is the OTA's only common-mode control, since
+       the top sources carry both the correction and the slewing current. It is made small by a
+       slow, well damped common-mode loop, at the cost of the common mode at the read (up to
+       38 mV at ss_m40 on the schematic). The second path belongs to the sampler's switches:
+       gates balanced to 131 and 125 ohm at 0.35 and 1.15 V took tt_27 from 0.69 to 0.28 mV but
+       ss_85 from 1.00 to 1.55 mV, because the wider pfets' capacitance moves the differential
+       overshoot after the slew to the read, so the bench keeps its gates of two and four
+       fingers.
+     - ota_loop (step_error_mv, output_cm_mv, cm_excursion_mv). Open:
+       ``sursig:sizing:ota_loop_step`` and the sampler in ``sursig:cells:*``.
+   * - B21
+     - cm_loop's loop gain is positive feedback below about 100 kHz: 37.5 dB at 180 degrees at
+       1 Hz at tt_27. The bench's DC paths hold each summing node at its output less the p1
+       voltage, so at DC the pair's input common mode follows the output common mode, and the
+       tail's output conductance makes that a positive loop that the switched stage, whose
+       summing nodes are reset every p1, does not have.
+     - medium
+     - cm_loop judges the loop's sign at 1 MHz, inside its band, where it must have at least
+       6 dB and a phase above -180 degrees, and it takes the crossover at the last 0 dB
+       crossing. The start-up run, without DC paths, shows no latch over 20 periods.
+     - cm_loop's checks, tests/test_cm_loop_bench.py (synthetic loops by hand, a positive loop
+       and the band gain just under and over 6 dB), ota_startup.
+   * - B22
+     - The assembler's met4 supply straps cross every row inside a side's outermost tap row, so
+       a capacitor row placed inside a tap row would get a strap across its met4 top plate, a
+       short that sursig layout does not report and only LVS finds. A narrow capacitor's
+       terminal could also lose its only columns to switch columns placed before it.
+     - medium
+     - The CMFB's capacitors take the outer row, and a comment at its floorplan says why. The
+       column allocator now moves a blocked terminal to the front and allocates again, and
+       fails as before only if that terminal is still blocked. The drawn OTA, bias and class-A
+       OTA are unchanged by it.
+     - tests/test_layout_primitives.py (the retry and the error left), signoff's lvs of cmfb.
+   * - B23
+     - The drawn OTA is not symmetric in its channel. In the extracted netlist first_n has
+       19.1 fF to outp and first_p 3.2 fF, because first_n's trunk lies beside outp's, and
+       coupled_n has 15.5 fF to vbab against coupled_p's 8.8 fF. After extraction the p1 reset
+       and refresh leave -1.3 mV between the first-stage outputs and -3.1 mV between the coupled
+       gates at the sampling instant at tt_27 (0.005 mV on the schematic), each side's
+       second-stage current at the read is 142 and 171 uA, and the step error is 1.53 mV against
+       0.69 mV on the schematic.
+     - high
+     - Not fixed. The channel's single stack of trunks cannot keep every neighbour pair on one
+       side; the OTA's floorplan needs mirrored halves or a quiet trunk between a side's
+       high-impedance nets and the other side's output.
+     - signoff run signoff/mdac.toml (ota_loop reset_first_mv, refresh_offset_mv, second_p_ua,
+       second_n_ua). Open: ``sursig:sizing:ota_loop_step``.
+   * - W1
+     - The common-mode margin holds only at the nominal corners. Over 29 mismatch samples of
+       cm_loop at ss_m40 on the schematic, 4 gave 57.7 to 59.2 degrees, and ss_m40_rclow gave
+       60.1 degrees without mismatch, with the divider of 30 um (reviewer's runs). At tt_27
+       30 samples gave 63.9 to 70.8 degrees.
+     - medium
+     - The divider is 36 um, which takes the crossover to about 6 MHz and the nominal margin
+       up by 3 to 5 degrees. Over 30 mismatch samples at ss_m40 on the schematic the margin is
+       60.4 to 70.2 degrees (sigma 2.4 degrees), so every sample holds, with little to spare.
+       The margin's row is judged without mismatch, and no mismatch run of cm_loop is in CI.
+       Extracted, ss_m40_rclow has 57.7 degrees without mismatch (doc/corners.rst), under the
+       row.
+     - cm_loop in both runs, and ``signoff sim`` of cm_loop at ss_m40 with 30 samples
+       (doc/study.rst section 3.7). Open: ``sursig:sizing:cm_loop_margin``.
+   * - W2
+     - One ss_m40 mismatch sample of cm_loop found no operating point but ngspice's transient
+       fallback, with the outputs at 0 V and the sense node at 1.06 V, while ota_startup started
+       up in all 30 samples.
+     - medium
+     - The bench's own positive common-mode loop (B21), which a CMFB without its cascode also
+       latched on at ss_m40 without mismatch. Cf's DC path in cm_loop and ota_loop now follows
+       the outputs' difference only, and all 30 samples at ss_m40 find their operating point.
+       The same sample 24 then fails the bench's 50 mV check on the output common mode with
+       +52.5 mV, which is W3's offset.
+     - cm_loop and ota_loop at ss_m40 in signoff/mdac_pvt.toml. Open: ``sursig:sizing:cm_offset``.
+   * - W3
+     - The output common mode's offset does not track: +24.0 mV at ss_m40, +17.9 mV at ss_27 and
+       -12.5 mV at ff_85 without mismatch, sigma 12.5 mV over 30 samples at tt_27 and up to
+       +58.5 mV at ss_m40 (reviewer's runs, divider of 30 um). Shifting vcm by +83 mV at ss_m40
+       moved the step error by 0.02 mV, so the cost is output swing and the next stage's input
+       common mode, not settling.
+     - medium
+     - Not fixed. The pair's tail follows the sinks, and the top sources follow the sinks less
+       half the tail, so the balance moves with the fold current (V1). A tail from a replica of
+       the fold current, and a diode drawn with the top sources, would make it track.
+     - cm_loop (cm_offset_mv) and ota_loop (output_cm_mv). Open: ``sursig:sizing:cm_offset``.
+   * - W4
+     - The diode's cascode leaves saturation at ff_85 (VSD 0.092 V against a VDSAT of 0.221 V)
+       and tt_85, because the top sources' VSG there is only about 0.36 V, so the diode sits at
+       0.270 V of VSD against the top sources' 0.328 V.
+     - low
+     - Kept. Without the cascode the offset rose to +48.9 mV at ss_m40 and -16.6 mV at ff_85
+       (schematic, doc/study.rst section 3.7), against +24.0 and -12.5 mV with it. The cell's
+       comment says where it leaves saturation.
+     - cm_loop (cm_offset_mv).
+   * - W5
+     - The step error holds under 1.0 mV only without mismatch: two samples of ota_loop at ss_85
+       gave 2.08 and 1.24 mV against 0.92 mV nominal (reviewer's runs).
+     - high
+     - The same cause and open item as V1 and B16: the folding current's mismatch and the
+       nulling devices' bias. The CMFB's offset does not add to it (W3).
+     - Open: ``sursig:sizing:ota_loop_step``.
+   * - W6
+     - The supply of the OTA, bias and CMFB meets 0.87 mA at ff_85 by a few microamperes without
+       mismatch, and its mismatch sigma is about 46 uA (ota_startup at ss_m40, 30 samples), of
+       which the CMFB's 14 uA tail is a small part.
+     - medium
+     - The same cause and open item as B15 and V6.
+     - ota_loop (supply_ma). Open: ``sursig:sizing:current_spread``.
+   * - W7
+     - cm_loop holds p2 only, and its sign check at 1 MHz has about 45 degrees of room before it
+       would call a healthy loop positive. In p1, with the reset on and the flip switches open,
+       the margin was 79.7 to 85.5 degrees at 4.3 to 5.4 MHz, so the output common mode does not
+       settle within one p1. The refresh capacitors recover the sense node by a factor of 0.906
+       a period, about 10 periods, and their charge injection leaves the sense node within
+       0.2 mV of vcm after 80 periods (reviewer's runs).
+     - low
+     - Noted. The p1 loop has more margin than the p2 loop, and ota_startup shows the periodic
+       steady state after 20 periods from zero state. The same slow refresh sets the start-up:
+       from zero state the outputs sit at the supply for seven periods after the ramp and the
+       residue is valid from the 13th period at tt_27 on the schematic.
+     - ota_startup in signoff/mdac_pvt.toml.
    * - V1
      - The folding current is the sinks' current less half the tail's, a small difference of two
        large mirrored currents. The tool predicts 77.5 uA at every corner, but the sinks sit at
@@ -458,10 +636,9 @@ that stands for it.
        positive feedback and latches. cmc's DC range is 0.678 to 1.069 V over the corners, and
        the top sources keep 86 mV of headroom at ss_m40, 3 mV during the step there.
      - high
-     - For the CMFB, designed with this OTA: an inverting stage between the sensing network and
-       cmc (as M10 found), with its crossover near half the differential loop's. The benches'
-       behavioural loop is inverting and cannot show this.
-     - Open: the CMFB in ``sursig:cells:*``.
+     - The CMFB inverts through an nfet pair into a cascoded diode at cmc (M10, B18). Its
+       crossover is about a ninth of the differential loop's (B20).
+     - cm_loop (its sign check at 1 MHz) and ota_loop with the cmfb cell in both runs.
    * - V3
      - The nulling devices sit 19 to 48 mV under their threshold, so their resistance is
        exponential in any voltage error. ngspice gives R gm2 of 1.58 to 2.89 against the tool's
@@ -490,10 +667,11 @@ that stands for it.
        has about 4 mV of overdrive. From a VDD ramp with the clock running nothing latches, and
        the residue is valid after 5 periods at tt_27 and ff_85 and 9 at ss_m40.
      - medium
-     - Not fixed. The refresh bench needs common-mode cases against the operating point's vbab
-       and a stated count of periods for recovery, and the start-up ramp of the CMFB issue will
-       carry it.
-     - Open: ``sursig:sizing:ota_refresh_error``.
+     - Not fixed in ota_refresh. ota_startup now ramps the supply from zero state with the
+       clock running, the CMFB in place and the DAC's sign alternating, and the read of the last
+       of 20 periods is within 0.03 mV of the read two periods before at ss_m40 and ff_85.
+     - ota_startup in signoff/mdac_pvt.toml and doc/corners.rst section 4. Open:
+       ``sursig:sizing:ota_refresh_error``.
    * - V6
      - The supply's mismatch sigma is 33 to 36 uA over the reviewer's runs, and at ff_85, where
        the mean is 0.839 mA, 35 % of runs exceed the 0.85 mA budget (largest 0.94 mA).

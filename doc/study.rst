@@ -380,12 +380,14 @@ tool sized them.
 =====================  ================  ==============================  ============================
 Form                   Current at 95 uV  OTA noise within 0.85 mA        Least gain at +-0.4 V (dB)
 =====================  ================  ==============================  ============================
-Class-A second stage   1.83 mA           103.9 uVrms, at 1.41 mA         75.5
-Class-AB second stage  0.90 mA           97.2 uVrms, at 0.838 mA         78.0
+Class-A second stage   1.80 mA           103.5 uVrms, at 1.39 mA         75.0
+Class-AB second stage  0.90 mA           96.8 uVrms, at 0.849 mA         77.6
 =====================  ================  ==============================  ============================
 
 The class-AB form ranks first and is the design in specs/ota.toml. The tool's OTA noise is
-its own count at ff_85, and the simulated part is lower (section 3.3). The class-A form of
+its own count at ff_85, and the simulated part is lower (section 3.3). Both forms now have their
+top sources at L = 0.5 um, for the CMFB's pole at cmc (section 3.7), and count 0.2 pF of the
+CMFB's capacitors on each output. The class-A form of
 specs/ota_class_a.toml is drawn and passes DRC, LVS and extraction, but no bench runs it now.
 An earlier sizing of it at the same 103.9 uVrms, with its driver at 12 S/A, ran through the
 flow in the previous build (``signoff run signoff/mdac_pvt.toml`` at commit 2ae0c42): after
@@ -408,37 +410,43 @@ slewing current.
    OTA and bias current against the OTA noise part at ff_85 for both forms, made by
    ``python -m sursig.views.trade``.
 
+The plot was made before the top sources moved to L = 0.5 um and the outputs' load grew by the
+CMFB's capacitors, which moved the class-AB point within the budget from 97.2 uVrms at 0.838 mA
+to 96.8 uVrms at 0.849 mA by the tool's count. It has not been made again.
+
 3.3 The chosen design in simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below sets ota_loop on the schematic (``signoff sim signoff/mdac.toml ota_loop
 --schematic``, and the same on signoff/mdac_pvt.toml at ss_m40) beside the extracted run of
 ``signoff run signoff/mdac.toml``, with wire resistance. ota_loop runs a period that ends at the
-opposite full-scale residue, a full p1 with the reset and the refresh, and the measured 0.8 V
-step, with the bench's behavioural common-mode loop.
+opposite full-scale residue, a full p1 with the reset and the refresh, and two measured 0.8 V
+steps of opposite sign, with the OTA's CMFB (section 3.7). The step error is the larger of the
+two.
 
 ======  ================  =================  ===============  ================  =============  =================
 Corner  Noise, schematic  Noise, extracted   Step, schematic  Step, extracted   PM, extracted  Supply, extracted
 ======  ================  =================  ===============  ================  =============  =================
-tt_27   80.2 uVrms        84.0 uVrms         1.01 mV          0.64 mV           70 deg         0.804 mA
-ss_85   85.0 uVrms        88.4 uVrms         0.80 mV          2.09 mV           68 deg         0.811 mA
-ff_85   91.2 uVrms        94.5 uVrms         0.90 mV          0.18 mV           67 deg         0.838 mA
+tt_27   80.0 uVrms        84.2 uVrms         0.69 mV          1.53 mV           70 deg         0.828 mA
+ss_85   84.9 uVrms        88.7 uVrms         1.00 mV          0.14 mV           68 deg         0.834 mA
+ff_85   90.9 uVrms        94.5 uVrms         0.25 mV          0.19 mV           67 deg         0.865 mA
 ======  ================  =================  ===============  ================  =============  =================
 
-At ss_m40 on the schematic the OTA part is 87.1 uVrms, the step error 0.06 mV and the phase
-margin 83 degrees, and doc/corners.rst gives that corner extracted.
+At ss_m40 on the schematic the OTA part is 85.4 uVrms and the step error 0.49 mV, and
+doc/corners.rst gives that corner extracted. The supply is that of the OTA, its bias and the
+CMFB with the 10 uA reference.
 
 The OTA part meets the 95 uVrms aim at the CI corners after extraction, with 0.5 uVrms to spare
-at ff_85, where the sampled part is 53.6 uVrms and the two add to 108.6 uVrms. The phase margin
-is at least 67 degrees and the current at most 0.838 mA. The step error misses its 1.0 mV aim
-at ss_85 after extraction, and section 3.4 gives why. The least gain at +-0.4 V is 74.1 dB at
-ff_85 after extraction, against 77 to 78 dB on the schematic, under the 76 dB stretch row and
-over the 66 dB ota_dc_gain row. doc/corners.rst gives every corner of signoff/mdac_pvt.toml.
+at ff_85, where the sampled part is 53.5 uVrms. The phase margin is at least 67 degrees and the
+current at most 0.865 mA. The step error misses its 1.0 mV aim at tt_27 after extraction, and
+sections 3.4 and 3.7 give why. The least gain at +-0.4 V is 74.0 dB at ff_85 after extraction,
+under the 76 dB stretch row and over the 66 dB ota_dc_gain row. doc/corners.rst gives every
+corner of signoff/mdac_pvt.toml.
 
-``make check-prediction`` holds the tool's figures to ngspice at tt_27 on the schematic: 88.11
-against 87.87 dB of gain, f_u 152.8 against 131.8 MHz (+16.0 %, band 20 %), loop crossover 64.83
-against 58.53 MHz (+10.8 %, band 12 %), OTA noise 80.28 against 80.17 uVrms, sampled noise
-48.12 against 44.57 uVrms and current 0.823 against 0.807 mA. The crossover's error is the
+``make check-prediction`` holds the tool's figures to ngspice at tt_27 on the schematic: 87.36
+against 87.26 dB of gain, f_u 153.1 against 132.1 MHz (+15.9 %, band 20 %), loop crossover 64.58
+against 58.15 MHz (+11.1 %, band 12 %), OTA noise 79.94 against 79.98 uVrms, sampled noise
+48.1 against 44.55 uVrms and current 0.834 against 0.818 mA. The crossover's error is the
 fold node's pole, which the tool does not count, and it is near its band.
 
 3.4 Attempts on the step error
@@ -460,16 +468,16 @@ extracted.
    error is 1.01, 0.80, 0.90 and 0.06 mV on the schematic and 0.64, 2.09 and 0.18 mV extracted
    at tt_27, ss_85 and ff_85. This is the committed design.
 
-The remaining error follows the common-mode loop, not the differential one. The first stage
-folds half the pair's current, so during the step one side slews at the pair's current and the
-other at the top sources', and the output common mode moves 38 to 50 mV. The bench's loop
-corrects it through cmc, the top sources' gate, which also carries the slower side's current,
-and that correction appears as a differential error of 1 to 3 mV that the differential loop is
+The remaining error followed the bench's common-mode loop, not the differential one. The first
+stage folds half the pair's current, so during the step one side slews at the pair's current and
+the other at the top sources', and the output common mode moves 38 to 50 mV. The bench's loop
+corrected it through cmc, the top sources' gate, which also carries the slower side's current,
+and that correction appeared as a differential error of 1 to 3 mV that the differential loop was
 still removing at the read. With the bench loop's gain at 1, 2 and 4 the same design gave step
 errors from 0.18 to 7.6 mV at the CI corners. A fold share of 0.75 would halve the common-mode
-slew but costs 0.98 mA by the tool, over the budget. The step aim therefore rests on the CMFB
-that is designed with this OTA, and the best figure stands at 2.09 mV at ss_85 after
-extraction until then (``sursig:sizing:ota_loop_step``).
+slew but costs 0.98 mA by the tool, over the budget. Section 3.7 designs the CMFB with this OTA
+and records its attempts, and the best figure after extraction is 1.53 mV at tt_27
+(``sursig:sizing:ota_loop_step``).
 
 3.5 Where the noise comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -516,3 +524,115 @@ Step error    0.06 to 2.77 mV      0.48 mV
 The supply's spread comes from the bias cell's single-finger reference diode (design review
 B15), and the step error's and phase margin's from the twin and replica that bias the nulling
 devices (B16). Both are open.
+
+3.7 The common-mode loop
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA's cmc sets its top sources, and a higher cmc lowers their current, the drivers turn off
+and the outputs rise, so the CMFB must invert between its sense node and cmc (design review V2
+and M10). The cmfb cell senses the outputs on two MiM capacitors, keeps the sense node at the
+output common mode with two refresh capacitors that sit at vcm in p1 and across the sense
+capacitors in p2, and divides the loop's gain with a MiM from the sense node to vss. An nfet pair
+on vbn compares the sense node with vcm, and its sense side drains into a cascoded pfet diode
+whose gate is cmc, so a higher output common mode lowers cmc and raises the top sources' current.
+cm_loop breaks the loop at cmc by Tian's method, and ota_loop runs the cell with two steps of
+opposite sign.
+
+Each attempt below was run on the schematic with ``signoff sim ... --schematic`` at the corners
+named. The phase margin is cm_loop's, the step error ota_loop's, and the offset is the output
+common mode less 0.75 V at the operating point.
+
+1. The first form had the top sources at L = 1 um, a pair of 2/1 um in strong inversion on four
+   sink fingers and a plain diode of two top-source fingers, without a divider. At tt_27 the
+   loop crossed at 19.7 MHz with 38 degrees of margin and the step error was 2.91 mV. The
+   top sources' gates put about 1 pF on cmc, and the diode's pole sat near 10 MHz (B18).
+2. With the top sources at L = 0.5 um, which the sizing tool gives the same gm and noise at a
+   quarter of the gate capacitance and 0.4 dB less gain, the same CMFB gave 49.6 degrees at
+   25.2 MHz and 2.01 mV at tt_27, with the outputs 62 mV low because the diode no longer matched
+   the top sources and the tail sat in triode.
+3. A pair of 5/0.5 um with five fingers a side in moderate inversion, on four sink fingers, with
+   no divider and with dividers of 15 and 21 um, gave margins of 41 to 49, 61 to 65 and 68 to 71
+   degrees at tt_27, ss_85 and ff_85, and step errors of 0.10 to 0.95, 0.45 to 1.24 and 0.17 to
+   1.09 mV. The tail carried twice the balance current, so the outputs sat 31 to 74 mV low (B19).
+4. With cascoded diodes on two sink fingers and a divider of 15 um, the margin was 53 to 58
+   degrees and the step error 0.66 to 1.60 mV. A pair of six fingers on the sense side and two
+   on the reference side kept 57 to 64 degrees, but the output common mode sat 54 mV low at ff_85.
+5. With the diode sized from the top sources' current at each mirror's VDS, a pair of 8/0.5 um
+   with six fingers a side, sense and refresh capacitors of 7 and 5 um and a divider of 18 um,
+   the margin was 65.3, 65.9, 60.9 and 67.7 degrees and the step error 1.24, 0.03, 0.61 and
+   1.21 mV at tt_27, ss_85, ff_85 and ss_m40, with offsets of -0.2 to +15.6 mV at tt_27 and
+   ss_m40 and -18.9 mV at ff_85.
+6. Extra MiM on the sense node, for dividers of an equivalent 22, 27 and 31 um, took the step
+   error at tt_27 to 1.03, 0.86 and 0.74 mV and at ff_85 to 0.42, 0.30 and 0.23 mV, with
+   margins of 69 to 74 degrees at tt_27. A slower common-mode loop gives a smaller
+   differential error, which shows the path of B20: the correction flows through the top
+   sources, which also carry each side's unequal slewing current.
+7. With refresh capacitors of 7 um, so that the sense node's charge converges within about
+   eight periods, a divider of 26 um, and the tool counting 0.2 pF of sense and refresh
+   capacitance on each output, the step error was 0.91, 0.84, 0.34 and 0.76 mV, but the supply
+   of the OTA, bias and CMFB reached 0.873 mA at ff_85.
+8. With a tail as wide as 1.5 sink fingers (14.1 uA) and a divider of 30 um, the margin was
+   67.0, 67.3, 64.8 and 62.6 degrees and the step error 0.81, 0.92, 0.30 and 0.58 mV, with
+   0.868 mA at ff_85. Extracted (``signoff run signoff/mdac.toml``) the margin was 62.2, 62.9
+   and 59.6 degrees and the step error 1.63, 0.16 and 0.12 mV at tt_27, ss_85 and ff_85. At
+   tt_27 the output common mode was still falling by about 1.7 mV/ns at the read, and the
+   differential error followed its slope (B20).
+9. Without the diode's cascode, whose pfet leaves saturation at ff_85 (W4), and with a divider of
+   36 um, the margin rose to 69.5 to 71.4 degrees at tt_27, ss_85 and ff_85, but the offset
+   grew to +48.9 mV at ss_m40, where the operating point latched on the bench's own positive
+   loop until Cf's DC path was made to follow the outputs' difference only (B21, W2).
+10. With the cascode, the divider of 36 um, and flip-around and DAC gates balanced to 131 and
+    125 ohm at 0.35 and 1.15 V (one nfet and six pfet fingers), the step error was 0.28, 1.55,
+    0.15 and 0.23 mV. With eight pfet fingers it was 0.22 and 1.69 mV at tt_27 and ss_85, and
+    with two nfet and twelve pfet fingers 0.36, 1.48 and 0.11 mV at tt_27, ss_85 and ff_85. The
+    wider gates' capacitance moves the differential overshoot after the slew, +6.2 mV at 72 ns at
+    ss_85, to the read, so the gates keep two and four fingers, and their balance is left to
+    the sampler's switches.
+11. The committed design has the cascode, the divider of 36 um and the gates of two and four
+    fingers.
+
+The table gives the committed design on the schematic at four corners and after extraction at
+the CI corners (``signoff run signoff/mdac.toml``). The supply is that of the OTA, its bias and
+the CMFB with the 10 uA reference. doc/corners.rst gives every corner extracted.
+
+======  ============  ============  ===========  ==========  ==========  ===========  ===========
+Corner  Margin, sch.  Margin, ext.  Cross., ext  Step, sch.  Step, ext.  Offset, ext  Supply, ext
+======  ============  ============  ===========  ==========  ==========  ===========  ===========
+tt_27   70.1 deg      65.9 deg      6.2 MHz      0.69 mV     1.53 mV     +5.0 mV      0.828 mA
+ss_85   70.2 deg      66.4 deg      5.0 MHz      1.00 mV     0.14 mV     +11.3 mV     0.834 mA
+ff_85   68.4 deg      63.6 deg      5.8 MHz      0.25 mV     0.19 mV     -14.6 mV     0.865 mA
+ss_m40  64.6 deg      -             -            0.49 mV     -           -            -
+======  ============  ============  ===========  ==========  ==========  ===========  ===========
+
+At ss_m40_rclow the schematic margin is 62.8 degrees. Over 30 mismatch samples of cm_loop at
+ss_m40 on the schematic (``signoff sim ... cm_loop --corner ss_m40 --schematic --samples 30``)
+the margin was 60.4 to 70.2 degrees, sigma 2.4 degrees, and the offset 0.4 to 52.5 mV, sigma
+13.5 mV. One sample's offset fails cm_loop's 50 mV check (design review W2 and W3).
+
+After extraction the step error misses its 1.0 mV aim at tt_27 among the CI corners. Over every
+corner of signoff/mdac_pvt.toml it misses at each corner at 27 C and -40 C, with 1.49 to 1.69
+mV, and at ff_85_rchigh, with 4.05 mV, and meets at the other 85 C corners with 0.11 to 0.19 mV
+(doc/corners.rst). Why the hot corners settle better is not found. At tt_27 the p1 reset and
+refresh leave 1.3 mV between the first-stage outputs and 3.1 mV between the coupled gates, where
+the schematic leaves 0.005 mV, because the drawn OTA's channel puts first_n's trunk beside
+outp's (19.1 fF, against 3.2 fF from first_p) and couples coupled_n more to vbab (design review
+B23). That asymmetry is the OTA's layout's. Slowing the common-mode loop moved tt_27's schematic
+error between 1.24 and 0.69 mV (attempts 5 to 8 and 11), but its extracted error only from 1.63
+to 1.53 mV (attempts 8 and 11), so the common-mode loop alone does not set it. The best figure
+after extraction is 1.53 mV (``sursig:sizing:ota_loop_step``).
+
+Ideal equal switches of 200 ohm in place of the flip-around and DAC transmission gates took the
+step error of attempt 4 from 1.60 to 0.98 mV at tt_27. The gates' resistance differs at the two
+outputs' levels, and the common mode's motion through Cf and Cs drops unequal voltages on them,
+which is the second path of B20 and belongs to the sampler's switches.
+
+The operating point starts the sense node at the output common mode, where the refresh
+capacitors hold it over the periods, so ota_loop's three periods stand for the periodic steady
+state. ota_startup checks that from zero state: after a 200 ns supply ramp with the clock
+running and the DAC's sign alternating, the read of the last of 20 periods differed from the
+read two periods before by 0.029 mV at ss_m40 and 0.026 mV at ff_85 on the schematic. The
+start-up is slow: at tt_27 on the schematic the outputs sit at the supply for the first seven
+periods after the ramp, because the sense node starts at 0 V and reads a low common mode until
+the refresh capacitors bring it to the outputs, and the residue is valid from the 13th period.
+Its last
+read, a +0.8 V step after a -0.8 V residue, was 0.79952 and 0.79964 V at ss_m40 and ff_85.

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from sursig import params
 from sursig.cells import bias as bias_cell
+from sursig.cells import cmfb as cmfb_cell
 from sursig.cells import network as network_cell
 from sursig.cells import ota as ota_cell
 
@@ -23,6 +24,9 @@ def netlist(args) -> int:
     if args.name == "ota":
         texts["bias.spice"] = bias_cell.netlist(bias, GENERATOR)
         texts["network.spice"] = network_cell.netlist(network, GENERATOR)
+        cmfb = params.load_cmfb(args.params)
+        if cmfb is not None:
+            texts["cmfb.spice"] = cmfb_cell.netlist(cmfb, GENERATOR)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
@@ -38,6 +42,9 @@ def layout(args) -> int:
     libraries = {args.name: layout_cells.ota_library(ota, args.name)}
     if args.name == "ota":
         libraries["bias"] = layout_cells.bias_library(bias)
+        cmfb = params.load_cmfb(args.params)
+        if cmfb is not None:
+            libraries["cmfb"] = layout_cells.cmfb_library(cmfb)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, library in libraries.items():

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from sursig.cells.bias import BiasParams
+from sursig.cells.cmfb import CmfbParams
 from sursig.cells.devices import SizeError
 from sursig.cells.network import NetworkParams
 from sursig.cells.ota import OtaParams
@@ -49,3 +50,20 @@ def load_network(path: str | Path) -> NetworkParams:
         return NetworkParams.from_dict(table["network"])
     except SizeError as error:
         raise ParameterFileError(f"{path}: {error}") from None
+
+
+def load_cmfb(path: str | Path) -> CmfbParams | None:
+    """The CMFB's sizes, or None where the parameter file's form has none."""
+    path = Path(path)
+    table = read_table(path)
+    if "cmfb" not in table:
+        return None
+    if not isinstance(table["cmfb"], dict):
+        raise ParameterFileError(f"{path}: [cmfb] must be a table")
+    try:
+        cmfb = CmfbParams.from_dict(table["cmfb"])
+        from sursig.cells import cmfb as cmfb_cell
+        cmfb_cell.devices(cmfb)
+    except SizeError as error:
+        raise ParameterFileError(f"{path}: {error}") from None
+    return cmfb

@@ -32,18 +32,19 @@ def schematic_deck(bench: str, control: str | None, corner: str = "tt", temp: fl
     body = body.replace("{vdd}", f"{vdd}")
     if control is not None:
         body = re.sub(r"\.control.*?\.endc", control.strip(), body, flags=re.S)
-    cells = "".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in ("ota", "bias"))
+    cells = "".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in ("ota", "bias", "cmfb"))
     return f"{title}\n{models(corner)}\n.temp {temp}\n{cells}\n{body}"
 
 
-def run(deck: str, folder: Path, expect_success: bool = True) -> str:
+def run(deck: str, folder: Path, expect_success: bool | None = True) -> str:
+    """ngspice's output; expect_success None takes either exit status."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not installed")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    if (result.returncode == 0) != expect_success:
+    if expect_success is not None and (result.returncode == 0) != expect_success:
         raise RuntimeError(f"ngspice exited with {result.returncode}, expected {'0' if expect_success else 'a failure'}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result.stdout
 

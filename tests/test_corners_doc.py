@@ -21,20 +21,29 @@ def log_text(gains, extra=""):
 
 
 LOOP_LOG    = ("supply_ma = 0.9\nloop_dc_db = 70\ncrossover_mhz = 60\npm_deg = 65\nstage_gain = 1.99\n"
-               "ota_noise_uvrms = {noise}\nstep_error_mv = {step}\nsecond_p_ua = 120\nsecond_n_ua = 130\n")
+               "ota_noise_uvrms = {noise}\nstep_error_mv = {step}\nsecond_p_ua = 120\nsecond_n_ua = 130\n"
+               "output_cm_mv = -3\ncm_excursion_mv = 55\n")
+CM_LOG      = "cm_offset_mv = -0.3\ncm_crossover_mhz = 14.1\ncm_pm_deg = {margin}\n"
+STARTUP_LOG = ("startup_residue_v = -0.7987\nstartup_drift_mv = 0.004\nstartup_cm_mv = -2.1\n"
+               "startup_supply_ma = 0.84\n")
 REFRESH_LOG = "refresh_above_mv = 0.5\nrefresh_below_mv = 0.7\nrefresh_error_mv = 0.7\n"
 SAMPLED_LOG = "network_pf = 4.8\nsampled_hand_uvrms = 47.0\nsampled_uvrms = 47.5\n"
 
 
-def make_run(tmp_path, logs, network=None):
+def make_run(tmp_path, logs, network=None, margins=None):
     run = tmp_path / "run"
+    for corner in ("ss_m40", "ff_85"):
+        folder = run / "spec" / "ota_startup" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(STARTUP_LOG)
     for corner, text in logs.items():
         folder = run / "spec" / "ota_ac" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(text)
         noise, step = (network or {}).get(corner, (90.0, 0.5))
+        margin = (margins or {}).get(corner, 65.0)
         for bench, content in (("ota_loop", LOOP_LOG.format(noise=noise, step=step)), ("sampled_noise", SAMPLED_LOG),
-                               ("ota_refresh", REFRESH_LOG)):
+                               ("ota_refresh", REFRESH_LOG), ("cm_loop", CM_LOG.format(margin=margin))):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / "run.log").write_text(content)
@@ -137,3 +146,39 @@ def test_network_figure_missing_fails(tmp_path, capsys):
     log.write_text(log.read_text().replace("step_error_mv", "step_mv"))
     assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
     assert "expected one step_error_mv from ota_loop, found 0" in capsys.readouterr().err
+
+
+def test_common_mode_table_names_the_least_margin_in_either_order(tmp_path):
+    for first, second in ((61.0, 66.0), (66.0, 61.0)):
+        folder = tmp_path / f"{first}"
+        run = make_run(folder, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])},
+                       margins={"tt_27": first, "ff_85": second})
+        out = folder / "o.rst"
+        assert main([str(run), "--limits", str(folder / "limits.toml"), "--out", str(out)]) == 0
+        text = " ".join(out.read_text().split())
+        least = "tt_27" if first < second else "ff_85"
+        assert f"The least common-mode phase margin is 61 degrees, at {least}" in text
+
+
+def test_startup_table_reads_both_corners(tmp_path):
+    run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
+    out = tmp_path / "o.rst"
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "4. Start-up" in text
+    assert text.count("-0.7987") == 2
+
+
+def test_startup_log_missing_fails(tmp_path, capsys):
+    run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
+    (run / "spec" / "ota_startup" / "ss_m40" / "run.log").unlink()
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert "run log not found" in capsys.readouterr().err
+
+
+def test_startup_figure_garbled_fails(tmp_path, capsys):
+    run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
+    log = run / "spec" / "ota_startup" / "ff_85" / "run.log"
+    log.write_text(log.read_text().replace("startup_drift_mv = 0.004", "startup_drift_mv = O.004"))
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert "has no number" in capsys.readouterr().err

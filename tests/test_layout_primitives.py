@@ -12,7 +12,8 @@ import pytest
 
 from sursig.cells.devices import Mim
 from sursig.layout import rules
-from sursig.layout.assemble import TAB_GAP, Assembly, LayoutError, cap_block, pack_tracks
+from sursig.layout.assemble import (TAB_GAP, Assembly, LayoutError, Terminal, allocate_columns, cap_block,
+                                    pack_tracks)
 from sursig.layout.guard import GUARD_CLEARANCE, RING_WIDTH, draw_guard_ring
 from sursig.layout.mim import MimParams, draw_mim
 from sursig.layout.mos import (END_LENGTH, STRIP_GAP, MosParams, Plan, Row, draw_mos, draw_pair, pair_order,
@@ -419,6 +420,21 @@ def test_trunks_apart_share_a_track_and_overlapping_trunks_keep_their_order():
     assert tracks["left_b"] == 2
     assert tracks["across"] == 3
     assert tracks["vdd"] == 4
+
+
+def test_a_blocked_terminal_takes_its_column_first():
+    landing = Terminal("plate", (0.0, 0.0, 1.2, 0.3), "cap", layer="met3")
+    strap   = Terminal("gate", (0.0, 2.0, 1.3, 2.3), "switch")
+    columns = allocate_columns([landing, strap], {"plate": 10.0, "gate": 11.0}, {"plate": 0.6, "gate": 0.65})
+    placed  = {column.terminal.net: column.x for column in columns}
+    assert placed == {"gate": 0.65, "plate": 0.05}
+
+
+def test_no_free_column_stops():
+    first  = Terminal("plate", (0.0, 0.0, 0.6, 0.3), "cap", layer="met3")
+    second = Terminal("gate", (0.0, 2.0, 0.7, 2.3), "switch", layer="met3")
+    with pytest.raises(LayoutError, match="no free column"):
+        allocate_columns([first, second], {"plate": 10.0, "gate": 11.0}, {"plate": 0.3, "gate": 0.35})
 
 
 # ================================================================================================

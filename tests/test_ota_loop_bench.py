@@ -11,9 +11,12 @@ INCLUDE   = ".include ../netlists/network.spice"
 OUTPUT_CM = ".param output_cm     = 0.75"
 DAC_P     = "vdacp  dac_p  0  dc {output_cm} ac 0"
 PREVIOUS  = "pwl(0 {reference_p} {p1_start - edge/2} {reference_p}"
+UP_STEP   = ("{p1_start + edge/2} {reference_n}\n"
+             "+                                     {second_p1_start - edge/2} {reference_n}")
 FIGURES   = ("supply_ma", "stage_gain", "output_noise_uvrms", "switch_noise_uvrms", "ota_noise_uvrms",
-             "crossover_mhz", "pm_deg", "step_error_mv", "step_peak_mv", "previous_residue_v",
-             "second_prev_p_ua", "second_prev_n_ua", "second_p_ua", "second_n_ua", "output_cm_mv",
+             "crossover_mhz", "pm_deg", "step_error_up_mv", "step_error_down_mv", "step_error_mv", "step_peak_mv",
+             "previous_residue_v", "up_residue_v", "second_prev_p_ua", "second_prev_n_ua", "second_p_ua",
+             "second_n_ua", "second_down_p_ua", "second_down_n_ua", "output_cm_mv", "output_cm_down_mv",
              "cm_excursion_mv", "refresh_offset_mv", "reset_output_mv", "reset_first_mv")
 
 
@@ -74,10 +77,46 @@ def test_bench_prints_every_figure_once(tmp_path):
     assert values(output, "stage_gain")[0] == pytest.approx(ideal, rel=5e-3)
     assert values(output, "ota_noise_uvrms")[0] < values(output, "output_noise_uvrms")[0]
     assert values(output, "previous_residue_v")[0] == pytest.approx(-0.8, abs=0.02)
+    assert values(output, "up_residue_v")[0] == pytest.approx(0.8, abs=0.02)
+    assert values(output, "step_error_mv")[0] == max(values(output, "step_error_up_mv")[0],
+                                                     values(output, "step_error_down_mv")[0])
     # The peak starts at the first time point after the read, so it may miss the read by one step.
     assert values(output, "step_peak_mv")[0] >= values(output, "step_error_mv")[0] - 0.1
     for name in ("second_prev_p_ua", "second_prev_n_ua", "second_p_ua", "second_n_ua"):
         assert values(output, name)[0] > 0, name
+
+
+# ---- the larger of the two steps ----
+def snippet(start: str, end: str) -> str:
+    text = control()
+    return text[text.index(start):text.index(end) + len(end)]
+
+
+def picked(assignments: str, start: str, end: str, tmp_path) -> str:
+    deck_text = ("larger of two\nv1 a 0 1\nr1 a 0 1\n.control\n" + assignments + "\n" + snippet(start, end)
+                 + "\n.endc\n.op\n.end\n")
+    return run(deck_text, tmp_path)
+
+
+@pytest.mark.parametrize("up, down", [(1.2, 0.7), (0.7, 1.2)])
+def test_step_error_is_the_larger_step_in_either_order(tmp_path, up, down):
+    output = picked(f"let step_error_up = {up}\nlet step_error_down = {down}",
+                    "let step_error = step_error_up", 'echo "step_error_mv = $&step_error"', tmp_path)
+    assert values(output, "step_error_mv") == [1.2]
+
+
+@pytest.mark.parametrize("up, down", [(0.0013, 0.0009), (0.0009, 0.0013)])
+def test_step_peak_is_the_larger_peak_in_either_order(tmp_path, up, down):
+    output = picked(f"let peak_up = {up}\nlet peak_down = {down}",
+                    "let step_peak_mv = peak_up*1000", 'echo "step_peak_mv = $&step_peak_mv"', tmp_path)
+    assert values(output, "step_peak_mv")[0] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("up, down", [(0.061, 0.043), (0.043, 0.061)])
+def test_common_mode_excursion_is_the_larger_in_either_order(tmp_path, up, down):
+    output = picked(f"let cm_peak_up = {up}\nlet cm_peak_down = {down}\nlet read_cm = 0\nlet read_down_cm = 0",
+                    "let output_cm      = read_cm*1000", 'echo "cm_excursion_mv = $&cm_excursion"', tmp_path)
+    assert values(output, "cm_excursion_mv")[0] == pytest.approx(61.0)
 
 
 # ---- operating-point checks ----
@@ -87,9 +126,34 @@ def test_summing_node_common_mode_just_past_the_margin_fails(tmp_path):
     assert "ota_loop: 1 check(s) failed" in output
 
 
+OP_LINE = re.compile(r"^op: summing nodes \S+ V and \S+ V, outputs (\S+) V and (\S+) V", re.M)
+
+
+def output_cm_of(output: str) -> float:
+    found = OP_LINE.search(output)
+    if not found:
+        raise RuntimeError("ota_loop printed no operating-point line")
+    return (float(found[1]) + float(found[2])) / 2
+
+
+def vcm_for(target: float, tmp_path, input_cm: float | None = None, replace: dict | None = None) -> float:
+    """The output_cm parameter that puts the CMFB's outputs at target, by one secant step."""
+    def common(vcm, name):
+        changed = {**(replace or {}), OUTPUT_CM: f".param output_cm     = {vcm:.6f}"}
+        output = run(deck(op_checks_only(), input_cm=input_cm, replace=changed), tmp_path / name,
+                     expect_success=None)
+        return output_cm_of(output)
+    first, second = 0.75, target
+    at_first, at_second = common(first, "first"), common(second, "second")
+    return second + (target - at_second) * (second - first) / (at_second - at_first)
+
+
 def test_output_common_mode_just_past_the_margin_fails(tmp_path):
-    replace = {OUTPUT_CM: ".param output_cm     = 0.801"}
-    output = run(deck(op_checks_only(), replace=replace), tmp_path, expect_success=False)
+    # The CMFB holds the outputs near vcm, with an offset of a few millivolts.
+    vcm = vcm_for(0.8002, tmp_path)
+    replace = {OUTPUT_CM: f".param output_cm     = {vcm:.6f}"}
+    output = run(deck(op_checks_only(), replace=replace), tmp_path / "past", expect_success=False)
+    assert 0.8 < output_cm_of(output) < 0.8005
     assert "op check failed: output common mode" in output
     assert "ota_loop: 1 check(s) failed" in output
 
@@ -103,15 +167,17 @@ def test_differential_output_just_past_the_margin_fails(tmp_path):
 
 
 def test_every_operating_point_just_inside_its_margin_passes(tmp_path):
-    replace = {OUTPUT_CM: ".param output_cm     = 0.79",
-               DAC_P: "vdacp  dac_p  0  dc {output_cm - 0.0098} ac 0"}
-    output = run(deck(op_checks_only(), input_cm=0.46, replace=replace), tmp_path)
+    dac = {DAC_P: "vdacp  dac_p  0  dc {output_cm - 0.0098} ac 0"}
+    vcm = vcm_for(0.7998, tmp_path, input_cm=0.46, replace=dac)
+    replace = {OUTPUT_CM: f".param output_cm     = {vcm:.6f}", **dac}
+    output = run(deck(op_checks_only(), input_cm=0.46, replace=replace), tmp_path / "inside")
+    assert 0.7995 < output_cm_of(output) < 0.8
     assert "check failed" not in output
     assert len(values(output, "supply_ma")) == 1
 
 
 def test_an_op_check_failure_survives_the_solver_switches(tmp_path):
-    replace = {OUTPUT_CM: ".param output_cm     = 0.801"}
+    replace = {OUTPUT_CM: ".param output_cm     = 0.81"}
     output = run(deck(replace=replace), tmp_path, expect_success=False)
     assert "op check failed: output common mode" in output
     assert len(values(output, "step_error_mv")) == 1
@@ -132,6 +198,25 @@ def test_previous_residue_just_past_and_just_inside_its_margin(tmp_path):
     output = run(deck(residue_check_only(), replace=previous_level(inside)), tmp_path / "inside")
     assert "check failed" not in output
     assert values(output, "previous_residue_v")[0] == pytest.approx(-0.7802, abs=1e-4)
+
+
+def up_level(raised: float) -> dict:
+    """The rising step's positive DAC level raised by some volts, which lowers its residue as much."""
+    level = f"{{reference_n + {raised:.6f}}}"
+    return {UP_STEP: UP_STEP.replace("{reference_n}", level)}
+
+
+def test_rising_step_residue_just_past_and_just_inside_its_margin(tmp_path):
+    nominal = values(run(deck(residue_check_only()), tmp_path / "nominal"), "up_residue_v")[0]
+    past = nominal - 0.8 + 0.0202
+    output = run(deck(residue_check_only(), replace=up_level(past)), tmp_path / "past", expect_success=False)
+    assert "residue check failed: residue" in output
+    assert "ota_loop: 1 check(s) failed" in output
+
+    inside = nominal - 0.8 + 0.0198
+    output = run(deck(residue_check_only(), replace=up_level(inside)), tmp_path / "inside")
+    assert "check failed" not in output
+    assert values(output, "up_residue_v")[0] == pytest.approx(0.7802, abs=1e-4)
 
 
 # ---- inputs ----

@@ -30,6 +30,12 @@ BAD = {
     "stage_class_ab_missing_load.toml": r"class_ab.load is missing",
     "stage_class_ab_unknown.toml":      r"class_ab: unknown entries fold_shares",
     "stage_class_ab_load_short.toml":   r"class_ab.load: .*length 0.345 um is under the 0.35 um minimum",
+    "stage_cmfb_unknown.toml":          r"cmfb: unknown entries tail_finger",
+    "stage_cmfb_missing_pair.toml":     r"cmfb.pair is missing",
+    "stage_cmfb_tail_zero.toml":        r"cmfb.tail_share = 0 must be more than 0",
+    "stage_cmfb_tail_text.toml":        r"cmfb.tail_share = '1.5' must be a number",
+    "stage_cmfb_small_divider.toml":    r"cmfb.divider_side_um = 0.995 must be at least 1",
+    "stage_cmfb_switch_short.toml":     r"cmfb.switch_p: .*length 0.345 um is under the 0.35 um minimum",
 }
 
 
@@ -47,6 +53,12 @@ def test_noise_budget_at_the_row_is_read():
 def test_coupling_share_just_under_one_is_read():
     spec = stage_spec.load(LIMITS, CASES / "stage_class_ab_coupling_limit.toml")
     assert spec.class_ab.coupling_share == 0.999
+
+
+def test_cmfb_divider_at_the_minimum_side_is_read():
+    spec = stage_spec.load(LIMITS, CASES / "stage_cmfb_divider_at_minimum.toml")
+    assert spec.cmfb.divider_side_um == 1.0
+    assert spec.cmfb.tail_share == 1.5
 
 
 def test_choices_without_class_ab_cannot_rank_the_forms(tmp_path, capsys):

@@ -368,9 +368,26 @@ def preferred_x(terminal: Terminal, aims: dict) -> float:
 
 
 def allocate_columns(terminals: list, heights: dict, aims: dict) -> list:
-    """One met2 column a terminal, as near its net's other terminals as the columns allow."""
+    """One met2 column a terminal, as near its net's other terminals as the columns allow.
+
+    Terminals go narrowest first. One that finds no free column is moved ahead of the others,
+    after any moved before it, and the allocation starts again.
+    """
+    first = []
+    while True:
+        order = first + sorted((terminal for terminal in terminals if terminal not in first),
+                               key=lambda terminal: width(terminal.strap))
+        placed, blocked = place_columns(order, heights, aims)
+        if blocked is None:
+            return placed
+        if blocked in first:
+            raise LayoutError(f"no free column for {blocked.net} of {blocked.owner}")
+        first.append(blocked)
+
+
+def place_columns(order: list, heights: dict, aims: dict) -> tuple[list, Terminal | None]:
+    """Columns in the given order, up to the first terminal that finds none."""
     placed = []
-    order = sorted(terminals, key=lambda t: width(t.strap))
     for terminal in order:
         if terminal.net not in heights:
             raise LayoutError(f"net {terminal.net} of {terminal.owner} has no trunk")
@@ -393,8 +410,8 @@ def allocate_columns(terminals: list, heights: dict, aims: dict) -> list:
                 placed.append(Column(x, low, high, terminal, strap_y, trunk_y))
                 break
         else:
-            raise LayoutError(f"no free column for {terminal.net} of {terminal.owner}")
-    return placed
+            return placed, terminal
+    return placed, None
 
 
 def column_spans(columns: list) -> dict:

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------------------------
-# cells.py  floorplans of the OTA and its bias
+# cells.py  floorplans of the OTA, its bias and the CMFB
 # ------------------------------------------------------------------------------------------------
 import gdstk
 
 from sursig.cells import bias as bias_cell
+from sursig.cells import cmfb as cmfb_cell
 from sursig.cells import ota as ota_cell
 from sursig.cells.bias import BiasParams
+from sursig.cells.cmfb import CmfbParams
 from sursig.cells.ota import OtaParams
 from sursig.layout.assemble import build
 
@@ -47,6 +49,25 @@ BIAS_CHANNEL     = ["vss", "ibias", "vbnc", "vbpc", "vbab", "vbp", "vdd"]
 REFRESH_DEVICES  = {"mirror_vbab", "diode_vbab"}
 
 
+# The CMFB: each side's pfet switch halves flank the diodes and cascodes above the channel, and
+# its capacitors take the outer row there, sense plates toward the middle. Keep the capacitors
+# beyond the last tap row, since the supply mesh's met4 straps cross every row inside it. The
+# switch gates' trunks lie at the channel's edges, so that their columns stay short beside the
+# sense columns.
+CMFB_PAIR_CELL   = "cmfb_pair"
+CMFB_TOP_ROWS    = [
+    (["out_pp", "vcmo_pp", "vcms_pp", "sense_pp"], ["diode_s", "cas_s", "cas_r", "diode_r"],
+     ["sense_np", "vcms_np", "vcmo_np", "out_np"]),
+    (["refresh_p", "sense_p"], ["divider"], ["sense_n", "refresh_n"]),
+]
+CMFB_BOTTOM_ROWS = [
+    (["out_pn", "vcmo_pn", "vcms_pn", "sense_pn"], [CMFB_PAIR_CELL], ["sense_nn", "vcms_nn", "vcmo_nn", "out_nn"]),
+    ([], ["tail"], []),
+]
+CMFB_CHANNEL     = ["vss", "p2", "p1", "vbn", "tail", "plate_op", "plate_on", "plate_sp", "plate_sn", "outp", "outn",
+                    "vcm", "sense", "cmc", "drain_r", "diode_s", "diode_r", "vbpc", "p1_b", "p2_b", "vdd"]
+
+
 def without(rows: list, absent: set) -> list:
     return [tuple([entry for entry in group if entry not in absent] for group in row) for row in rows]
 
@@ -67,3 +88,8 @@ def bias_library(params: BiasParams) -> gdstk.Library:
         top, bottom = without(top, REFRESH_DEVICES), without(bottom, REFRESH_DEVICES)
         channel = [net for net in channel if net != "vbab"]
     return build("bias", bias_cell.devices(params), top, bottom, channel, bias_cell.ports(params))
+
+
+def cmfb_library(params: CmfbParams) -> gdstk.Library:
+    return build("cmfb", cmfb_cell.devices(params), CMFB_TOP_ROWS, CMFB_BOTTOM_ROWS, CMFB_CHANNEL,
+                 cmfb_cell.ports(params), pair=(CMFB_PAIR_CELL, "pair_s", "pair_r"))

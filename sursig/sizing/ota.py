@@ -40,6 +40,8 @@ class Design:
     corners:  dict = field(default_factory=dict)     # corner name to Figures
     log:      list = field(default_factory=list)     # one line an iteration
     search:   list = field(default_factory=list)     # (OTA noise target in uVrms, current in A)
+    cmfb:     object = None                          # cells.cmfb.CmfbParams, where the form has one
+    cmfb_currents: object = None                     # sizing.cmfb.CmfbCurrents at the nominal corner
 
     @property
     def nominal(self) -> Figures:
@@ -416,6 +418,18 @@ def supply_a(design: Design) -> float:
 
 
 def size(spec) -> Design:
+    """The OTA, its bias and network, and the CMFB where the specification chooses one."""
+    design = size_ota(spec)
+    if spec.cmfb is not None:
+        from sursig.sizing import cmfb as cmfb_sizing
+        try:
+            design.cmfb, design.cmfb_currents = cmfb_sizing.size(design.ota, design.bias, design.nominal, spec)
+        except (OperatingError, TableError, cmfb_sizing.CmfbSizingError) as error:
+            raise SizingError(f"cmfb: {error}") from None
+    return design
+
+
+def size_ota(spec) -> Design:
     """The design at the OTA noise aim, or, where that costs more than the current budget, the
     least OTA noise that the budget affords, up to what the input_noise row leaves beside the
     sampled part."""
@@ -473,7 +487,7 @@ def size_forms(spec) -> list[tuple[str, Design]]:
     """
     if spec.class_ab is None:
         raise SizingError("specs/stage.toml has no [class_ab] section, so only the class-A form can be sized")
-    return rank_forms([("class_ab", size(spec)), ("class_a", size(dataclasses.replace(spec, class_ab=None)))])
+    return rank_forms([("class_ab", size(spec)), ("class_a", size(dataclasses.replace(spec, class_ab=None, cmfb=None)))])
 
 
 def rank_forms(forms: list) -> list:

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from sursig.cells.devices import Device, Mos, SizeError
+from sursig.cells.devices import MIM_MIN_SIDE_UM, Device, Mos, SizeError
 
 CORNER_NAMES = ("tt_27", "ss_85", "ff_85", "ss_m40")
 LIMIT_ROWS   = {
@@ -127,6 +127,17 @@ class ClassAbChoices:
 
 
 @dataclass(frozen=True)
+class CmfbChoices:
+    sense_side_um:   float      # MiM from each output to the sense node
+    refresh_side_um: float      # MiM a side, refreshed to vcm in p1
+    divider_side_um: float      # MiM from the sense node to vss, which divides the loop's gain
+    switch_n:        Device
+    switch_p:        Device
+    pair:            Device     # each side of the nfet pair
+    tail_share:      float      # the pair's tail on vbn, in widths of a sink finger
+
+
+@dataclass(frozen=True)
 class StageSpec:
     limits:   Limits
     clock:    Clock
@@ -139,6 +150,7 @@ class StageSpec:
     margins:  Margins
     resets:   Resets
     class_ab: ClassAbChoices | None = None
+    cmfb:     CmfbChoices | None = None
 
 
 # ================================================================================================
@@ -220,7 +232,7 @@ def read_choices(path: Path, limits: Limits) -> StageSpec:
     known = ("clock", "signal", "budget", "corners", "network", "roles", "currents", "margins", "resets")
     for name in known:
         section(table, name, path)
-    unknown = sorted(set(table) - set(known) - {"class_ab"})
+    unknown = sorted(set(table) - set(known) - {"class_ab", "cmfb"})
     if unknown:
         raise SpecError(f"{path}: unknown sections {', '.join(unknown)}")
 
@@ -318,7 +330,30 @@ def read_choices(path: Path, limits: Limits) -> StageSpec:
     resets = Resets(device("resets.reset_n", resets_table.get("reset_n"), "nfet"),
                     device("resets.reset_p", resets_table.get("reset_p"), "pfet"))
     class_ab = read_class_ab(table["class_ab"], path) if "class_ab" in table else None
-    return StageSpec(limits, clock, signal, budget, corners, network, roles, currents, margins, resets, class_ab)
+    cmfb = read_cmfb(table["cmfb"], path) if "cmfb" in table else None
+    return StageSpec(limits, clock, signal, budget, corners, network, roles, currents, margins, resets, class_ab,
+                     cmfb)
+
+
+# The switched-capacitor CMFB: its capacitors, switches and pair are choices; the tool sizes its
+# diode and cascode from the OTA's top sources.
+def read_cmfb(entry, path: Path) -> CmfbChoices:
+    if not isinstance(entry, dict):
+        raise SpecError(f"{path}: section [cmfb] must be a table")
+    names = [field.name for field in fields(CmfbChoices)]
+    unknown = sorted(set(entry) - set(names))
+    if unknown:
+        raise SpecError(f"cmfb: unknown entries {', '.join(unknown)}")
+    for name in names:
+        if name not in entry:
+            raise SpecError(f"cmfb.{name} is missing")
+    sides = {}
+    for name in ("sense_side_um", "refresh_side_um", "divider_side_um"):
+        sides[name] = number(f"cmfb.{name}", entry[name], MIM_MIN_SIDE_UM, 100.0, inclusive_low=True)
+    share = number("cmfb.tail_share", entry["tail_share"], 0.0, 20.0)
+    return CmfbChoices(**sides, switch_n=device("cmfb.switch_n", entry["switch_n"], "nfet"),
+                       switch_p=device("cmfb.switch_p", entry["switch_p"], "pfet"),
+                       pair=device("cmfb.pair", entry["pair"], "nfet"), tail_share=share)
 
 
 # The push-pull load carries the rising output, so the first stage may fold less than the pair's

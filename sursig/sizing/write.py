@@ -38,6 +38,7 @@ def toml_value(value) -> str:
 def section(name: str, params) -> list[str]:
     """A TOML section; a nested dataclass becomes its own sub-table, and None is left out."""
     lines, nested = [f"[{name}]"], []
+    pad = max(14, max(len(item.name) for item in fields(params)) + 1)
     for item in fields(params):
         value = getattr(params, item.name)
         if value is None:
@@ -45,7 +46,7 @@ def section(name: str, params) -> list[str]:
         if hasattr(value, "__dataclass_fields__") and not isinstance(value, Device):
             nested += [""] + section(f"{name}.{item.name}", value)
             continue
-        lines.append(f"{item.name:<14}= {toml_value(value)}")
+        lines.append(f"{item.name:<{pad}}= {toml_value(value)}")
     return lines + nested
 
 
@@ -61,6 +62,8 @@ def parameter_file(design, name: str, form: str) -> str:
     lines += section("ota", design.ota) + [""]
     lines += section("bias", design.bias) + [""]
     lines += section("network", design.network) + [""]
+    if getattr(design, "cmfb", None) is not None:
+        lines += section("cmfb", design.cmfb) + [""]
     return "\n".join(lines)
 
 
@@ -128,6 +131,37 @@ def verdicts(design) -> list[list[str]]:
         ["OTA and bias current", "all", f"{supply * 1e3:.3f} mA", f"{spec.budget.current_ma:g} mA",
          verdict(supply <= targets["supply_a"])],
     ]
+
+
+def cmfb_text(design) -> list[str]:
+    """The CMFB's sizes and the currents that set its diode, at the nominal corner."""
+    cmfb, flow = getattr(design, "cmfb", None), getattr(design, "cmfb_currents", None)
+    if cmfb is None:
+        return []
+    spec = design.spec
+    lines = paragraph(
+        "The CMFB's capacitors, switches, pair and tail width are choices of specs/stage.toml. Its tail is "
+        f"{cmfb.tail.fingers} fingers of {cmfb.tail.w_um:g} um on vbn, like the sinks, and at balance each side of its pair carries half of that. The "
+        "sense side's diode has the top sources' length and a cascode on vbpc, so that it sits at their VDS, and "
+        "its width is the top sources' scaled by its current over theirs. Both currents are taken here at each "
+        "mirror's own VDS from the tables (design review V1), at " + spec.corners.nominal + ".")
+    lines += table(["Quantity", "Value"], [
+        ["Sinks at the fold node", f"{flow.sink_a * 1e6:.1f} uA a side"],
+        ["OTA tail at its VDS", f"{flow.tail_a * 1e6:.1f} uA"],
+        ["Top sources", f"{flow.fold_a * 1e6:.1f} uA a side"],
+        ["CMFB tail", f"{flow.pair_a * 1e6:.1f} uA"],
+        ["Sense-side diode at balance", f"{flow.diode_a * 1e6:.1f} uA"],
+    ])
+    rows = [["sense_p/n (MiM)", f"{cmfb.sense_side_um:g}", f"{cmfb.sense_side_um:g}", "1"],
+            ["refresh_p/n (MiM)", f"{cmfb.refresh_side_um:g}", f"{cmfb.refresh_side_um:g}", "1"],
+            ["divider (MiM)", f"{cmfb.divider_side_um:g}", f"{cmfb.divider_side_um:g}", "1"]]
+    for name, size in (("switches, nfet", cmfb.switch_n), ("switches, pfet", cmfb.switch_p),
+                       ("pair_s/r", cmfb.pair), ("tail", cmfb.tail), ("diode_s/r", cmfb.diode),
+                       ("cas_s/r", cmfb.cascode)):
+        rows.append([name, f"{size.w_um:g}", f"{size.l_um:g}", str(size.fingers)])
+    lines += ["The CMFB's devices are given below.", ""]
+    lines += table(["Device", "W (um)", "L (um)", "Fingers"], rows)
+    return lines
 
 
 def paragraph(text: str) -> list[str]:
@@ -301,6 +335,7 @@ def document(forms) -> str:
     lines += ["The bias cell's devices are given below.", ""]
     lines += table(["Device", "W (um)", "L (um)", "Fingers"], [
         [name, f"{size.w_um:g}", f"{size.l_um:g}", str(size.fingers)] for name, size in bias_rows])
+    lines += cmfb_text(design)
 
     lines += [
         "5. Predicted figures",

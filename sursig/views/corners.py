@@ -29,12 +29,24 @@ NETWORK_COLUMNS = [
     ("ota_loop",      "ota_noise_uvrms", "OTA noise (uVrms)",  "{:.1f}"),
     ("sampled_noise", "sampled_uvrms",   "Sampled (uVrms)",    "{:.1f}"),
     ("ota_loop",      "step_error_mv",   "Step error (mV)",    "{:.2f}"),
+    ("ota_loop",      "output_cm_mv",    "CM at read (mV)",    "{:.0f}"),
+    ("ota_loop",      "cm_excursion_mv", "CM excursion (mV)",  "{:.0f}"),
     ("ota_loop",      "crossover_mhz",   "Crossover (MHz)",    "{:.1f}"),
     ("ota_loop",      "pm_deg",          "Phase margin (deg)", "{:.0f}"),
     ("ota_loop",      "supply_ma",       "Supply (mA)",        "{:.3f}"),
     ("ota_loop",      "second_p_ua",     "Second p (uA)",      "{:.0f}"),
     ("ota_loop",      "second_n_ua",     "Second n (uA)",      "{:.0f}"),
     ("ota_refresh",   "refresh_error_mv", "Refresh (mV)",      "{:.2f}"),
+    ("cm_loop",       "cm_crossover_mhz", "CM crossover (MHz)", "{:.1f}"),
+    ("cm_loop",       "cm_pm_deg",        "CM PM (deg)",        "{:.0f}"),
+]
+
+STARTUP_CORNERS = ("ss_m40", "ff_85")
+STARTUP_COLUMNS = [
+    ("startup_residue_v",  "Last residue (V)",  "{:.4f}"),
+    ("startup_drift_mv",   "Drift (mV)",        "{:.3f}"),
+    ("startup_cm_mv",      "Common mode (mV)",  "{:.1f}"),
+    ("startup_supply_ma",  "Supply (mA)",       "{:.3f}"),
 ]
 
 
@@ -82,6 +94,17 @@ def network_row(run: Path, corner: str) -> list[float]:
         values = logs[bench].get(name, [])
         if len(values) != 1:
             raise CornerError(f"{corner}: expected one {name} from {bench}, found {len(values)}")
+        row.append(values[0])
+    return row
+
+
+def startup_row(run: Path, corner: str) -> list[float]:
+    figures = read_figures(run / "spec" / "ota_startup" / corner / "run.log")
+    row = []
+    for name, _, _ in STARTUP_COLUMNS:
+        values = figures.get(name, [])
+        if len(values) != 1:
+            raise CornerError(f"{corner}: expected one {name} from ota_startup, found {len(values)}")
         row.append(values[0])
     return row
 
@@ -152,8 +175,9 @@ def render(run: Path, limits: Path) -> str:
         "------",
         "",
         *textwrap.wrap(
-            "The figures below come from the ota_ac, ota_loop, ota_refresh and sampled_noise benches in the run "
-            f"``signoff run signoff/mdac_pvt.toml``, on the netlists of the ota and bias cells extracted {extracted}, "
+            "The figures below come from the ota_ac, ota_loop, cm_loop, ota_refresh, sampled_noise and ota_startup "
+            f"benches in the run ``signoff run signoff/mdac_pvt.toml``, on the netlists of the ota, bias and cmfb "
+            f"cells extracted {extracted}, "
             "at the eleven corners of signoff/mdac_pvt.limits.toml. The run's verdict line was "
             f"``SIGNOFF {verdict}``, which covers every row of the stage, most of which are open until "
             "their cells are built.", width=96, break_on_hyphens=False),
@@ -180,19 +204,24 @@ def render(run: Path, limits: Path) -> str:
     network = {name: network_row(run, name) for name in corners}
     noisiest = max(network, key=lambda name: network[name][0])
     slowest = max(network, key=lambda name: network[name][2])
+    margin_column = [title for _, _, title, _ in NETWORK_COLUMNS].index("CM PM (deg)")
+    least_margin = min(network, key=lambda name: network[name][margin_column])
     lines += [
         "3. Amplification network",
         "------------------------",
         "",
         *textwrap.wrap(
-            "The table gives the ota_loop bench, the OTA in the flip-around network of the sized Cs and Cf "
-            "with the switches, the CMFB's sensing capacitors and the next stage's load, and the "
-            "sampled_noise bench of the tracking network. The OTA noise part is referred to the input, "
-            "and the step error is the differential output 25 ns after the sampling instant less its "
-            "settled value, after a 0.8 V differential step that follows a period ending at the opposite "
-            "full-scale residue. Each side's second-stage current is read at the same instant. The refresh "
-            "error is ota_refresh's largest difference between a coupled load gate and vbab at the end of "
-            "a p1 that starts with the gates 0.3 V from their bias.", width=96, break_on_hyphens=False),
+            "The table gives the ota_loop bench, the OTA and its CMFB in the flip-around network of the sized "
+            "Cs and Cf with the switches and the next stage's load, the cm_loop bench of the same network, "
+            "and the sampled_noise bench of the tracking network. The OTA noise part is referred to the "
+            "input, and the step error is the larger of the two steps' differential output 25 ns after the "
+            "sampling instant less its settled value, after a 0.8 V differential step of each sign that "
+            "follows a period ending at the opposite full-scale residue. The output common mode less 0.75 V "
+            "and each side's second-stage current are read at the first step's read, and the common mode's "
+            "largest excursion is over both measured p2 phases. The refresh error is ota_refresh's largest "
+            "difference between a coupled load gate and vbab at the end of a p1 that starts with the gates "
+            "0.3 V from their bias. The common-mode loop's crossover and phase margin are cm_loop's, broken "
+            "at cmc.", width=96, break_on_hyphens=False),
         "",
     ]
     header = ["Corner"] + [title for _, _, title, _ in NETWORK_COLUMNS]
@@ -202,8 +231,29 @@ def render(run: Path, limits: Path) -> str:
     lines += [
         f"The largest OTA noise part is {network[noisiest][0]:.1f} uVrms, at {noisiest}, against the 95 uVrms",
         f"aim, and the largest step error is {network[slowest][2]:.2f} mV, at {slowest}, against the 1.0 mV aim.",
+        f"The least common-mode phase margin is {network[least_margin][margin_column]:.0f} degrees, at {least_margin},",
+        "against the 60 degrees of the cm_loop_phase_margin row.",
         "",
     ]
+
+    lines += [
+        "4. Start-up",
+        "-----------",
+        "",
+        *textwrap.wrap(
+            "The ota_startup bench starts the OTA, its bias and the CMFB from zero state as the supply ramps "
+            "from 0 V in 200 ns, with the clock running and the DAC's sign alternating each period, and reads "
+            "the residue 25 ns after each sampling instant. The drift is the last of 20 periods' read less "
+            "the read two periods before, which had the same DAC sign, and the common mode is the outputs' "
+            "less 0.75 V at the last read. The supply is the mean over the last two periods. The run "
+            f"holds it at {' and '.join(STARTUP_CORNERS)}.", width=96, break_on_hyphens=False),
+        "",
+    ]
+    startup = {name: startup_row(run, name) for name in STARTUP_CORNERS}
+    header = ["Corner"] + [title for _, title, _ in STARTUP_COLUMNS]
+    body = [[name] + [fmt.format(value) for (_, _, fmt), value in zip(STARTUP_COLUMNS, startup[name])]
+            for name in STARTUP_CORNERS]
+    lines += rst_table(header, body)
     return "\n".join(lines)
 
 

@@ -6,13 +6,13 @@ switched-capacitor common-mode feedback, two dynamic comparators with built-in t
 bootstrapped NMOS input switch, on nfet_01v8_lvt, pfet_01v8_lvt and cap_mim_m3_1 at 1.5 V. It
 converts at 20 MS/s with a full scale of 1.6 Vpp differential.
 
-The OTA and its bias are sized by `sursig size` from the specification and built through the whole
-flow. The tool sizes two forms of the OTA, with a class-A and with a class-AB second stage, ranks
-them, and writes the chosen class-AB form to specs/ota.toml and the class-A form to
-specs/ota_class_a.toml. A typed generator writes their netlists and layouts, and `signoff` checks
-DRC, LVS and extraction with wire resistance and capacitance of both forms and the bias, and the
-chosen OTA's benches after extraction. The other cells, benches and views are listed as open items
-in signoff/pending.
+The OTA, its bias and its switched-capacitor CMFB are sized by `sursig size` from the specification
+and built through the whole flow. The tool sizes two forms of the OTA, with a class-A and with a
+class-AB second stage, ranks them, and writes the chosen class-AB form with its CMFB to
+specs/ota.toml and the class-A form to specs/ota_class_a.toml. A typed generator writes their
+netlists and layouts, and `signoff` checks DRC, LVS and extraction with wire resistance and
+capacitance of both forms, the bias and the CMFB, and the chosen OTA's benches with its CMFB after
+extraction. The other cells, benches and views are listed as open items in signoff/pending.
 
 ## 1. Commands
 
@@ -21,7 +21,7 @@ environment in .venv with the packages of pyproject.toml.
 
 | Command       | What it does                                                                                  |
 |---------------|-----------------------------------------------------------------------------------------------|
-| `make design` | sizes the OTA, its bias and network from the specification (`make size`), writes their netlists and layouts, runs DRC, LVS and extraction, and runs the ota_ac bench on the extracted OTA at tt_27 |
+| `make design` | sizes the OTA, its bias, CMFB and network from the specification (`make size`), writes their netlists and layouts, runs DRC, LVS and extraction, and runs the ota_ac bench on the extracted OTA at tt_27 |
 | `make test`   | runs pytest, then `signoff run signoff/mdac.toml` (tt_27, ss_85 and ff_85)                     |
 
 Other targets are `make size` (specs/ota.toml, specs/ota_class_a.toml and doc/sizing.rst from the
@@ -30,8 +30,8 @@ doc/sizing.rst, the drawn OTA's wiring at its inner nets), `make check-predictio
 loop crossover, noise parts and current against ngspice at tt_27), `make netlist`, `make gds`,
 `make tables` (the gm/ID tables of both lvt devices at tt_27, ss_85, ff_85 and ss_m40 in data/gmid,
 with the drain noise), `make check-guard` (the guard-ring check of the OTA's input pair), `make
-pvt` (every corner and both crossings, outside CI) and `make corners` (the pvt run and
-doc/corners.rst).
+pvt` (every corner and both crossings, outside CI, with the start-up run of the OTA and CMFB at
+ss_m40 and ff_85) and `make corners` (the pvt run and doc/corners.rst).
 
 ## 2. Tools
 
@@ -46,7 +46,7 @@ The table lists where each part lives.
 
 | Folder          | Contents                                                                    |
 |-----------------|-----------------------------------------------------------------------------|
-| specs/          | the designer's choices (stage.toml) and the sized OTA, bias and network (ota.toml and ota_class_a.toml, generated) |
+| specs/          | the designer's choices (stage.toml) and the sized OTA, bias, CMFB and network (ota.toml and ota_class_a.toml, generated) |
 | data/gmid/      | generated gm/ID tables, committed with the command that made them           |
 | sursig/cells/   | the cells' devices and netlist writers                                      |
 | sursig/layout/  | the drawing primitives, their rules, and the row-and-channel assembler      |
