@@ -74,16 +74,43 @@ def test_summing_node_common_mode_just_past_the_margin_fails(tmp_path):
     assert "sampled_noise: 1 operating-point check(s) failed" in output
 
 
+OP_LINE = re.compile(r"^op: summing nodes \S+ V and \S+ V, outputs (\S+) V and (\S+) V", re.M)
+
+
+def output_cm_of(output: str) -> float:
+    found = OP_LINE.search(output)
+    if not found:
+        raise RuntimeError("sampled_noise printed no operating-point line")
+    return (float(found[1]) + float(found[2])) / 2
+
+
+def vcm_for(target: float, tmp_path, input_cm: float | None = None) -> float:
+    """The output_cm parameter that puts the bench loop's outputs at target, by one secant step;
+    its finite gain leaves the outputs a few millivolts from output_cm."""
+    def common(vcm, name):
+        replace = {OUTPUT_CM: f".param output_cm     = {vcm:.6f}"}
+        output = run(deck(op_checks_only(), input_cm=input_cm, replace=replace), tmp_path / name,
+                     expect_success=None)
+        return output_cm_of(output)
+    first, second = 0.75, target
+    at_first, at_second = common(first, "first"), common(second, "second")
+    return second + (target - at_second) * (second - first) / (at_second - at_first)
+
+
 def test_output_common_mode_just_past_the_margin_fails(tmp_path):
-    replace = {OUTPUT_CM: ".param output_cm     = 0.801"}
-    output = run(deck(op_checks_only(), replace=replace), tmp_path, expect_success=False)
+    vcm = vcm_for(0.8002, tmp_path)
+    replace = {OUTPUT_CM: f".param output_cm     = {vcm:.6f}"}
+    output = run(deck(op_checks_only(), replace=replace), tmp_path / "past", expect_success=False)
+    assert 0.8 < output_cm_of(output) < 0.8005
     assert "op check failed: output common mode" in output
     assert "sampled_noise: 1 operating-point check(s) failed" in output
 
 
 def test_both_operating_points_just_inside_their_margins_pass(tmp_path):
-    replace = {OUTPUT_CM: ".param output_cm     = 0.79"}
-    output = run(deck(op_checks_only(), input_cm=0.46, replace=replace), tmp_path)
+    vcm = vcm_for(0.7998, tmp_path, input_cm=0.46)
+    replace = {OUTPUT_CM: f".param output_cm     = {vcm:.6f}"}
+    output = run(deck(op_checks_only(), input_cm=0.46, replace=replace), tmp_path / "inside")
+    assert 0.7995 < output_cm_of(output) < 0.8
     assert "op check failed" not in output
 
 
