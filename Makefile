@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=netlists/%.spice) netlists/network.spice netlists/ota_clas
 GDS      := $(CELLS:%=build/gds/%.gds) build/gds/ota_class_a.gds
 SOURCES  := $(shell find sursig -name '*.py') pyproject.toml
 
-.PHONY: design venv size netlist gds signoff pvt corners parasitics test check-guard check-prediction clean
+.PHONY: design venv size netlist gds signoff pvt startup corners parasitics test check-guard check-prediction clean
 
 # ---- environment ----
 venv: $(VENV)/.installed
@@ -79,8 +79,16 @@ parasitics: gds | venv
 	signoff extract signoff/mdac.toml ota
 	$(RUN) -m sursig.views.parasitics build/extracted/ota.spice --out doc/parasitics.rst
 
-corners: pvt
-	$(RUN) -m sursig.views.corners build/signoff/mdac_pvt --out doc/corners.rst
+# The start-up from a supply ramp runs on the schematic: on the extracted netlists ngspice
+# advanced about 3.6 ns in 4 minutes from zero state.
+startup: build/netlists/.built | venv
+	signoff sim signoff/startup.toml ota_startup --corner ss_m40 --schematic
+	mkdir -p build/startup && cp -r build/signoff/startup.sim.ota_startup/spec build/startup/
+	signoff sim signoff/startup.toml ota_startup --corner ff_85 --schematic
+	cp -r build/signoff/startup.sim.ota_startup/spec build/startup/
+
+corners: pvt startup
+	$(RUN) -m sursig.views.corners build/signoff/mdac_pvt --startup build/startup --out doc/corners.rst
 
 test: build/netlists/.built gds
 	$(RUN) -m pytest -q

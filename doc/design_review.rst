@@ -452,9 +452,10 @@ that stands for it.
        a cascoded pfet diode whose gate is cmc. cm_loop breaks the loop at cmc and measures it at
        every corner of both runs. ota_loop runs with the cell, two steps of opposite sign, each
        after the opposite full-scale residue.
-     - cm_loop and ota_loop in signoff/mdac.toml and signoff/mdac_pvt.toml, ota_startup in
-       signoff/mdac_pvt.toml, doc/corners.rst, doc/study.rst section 3.7,
+     - cm_loop and ota_loop in signoff/mdac.toml and signoff/mdac_pvt.toml, ota_startup by make
+       startup, doc/corners.rst, doc/study.rst section 3.7,
        tests/test_cm_loop_bench.py, tests/test_ota_loop_bench.py and tests/test_cmfb_cell.py.
+       The start-up runs on the schematic only (``sursig:sizing:startup_extracted``).
    * - B18
      - The CMFB's pole at cmc sets how far its loop may reach. With the top sources at L = 1 um
        their gates put about 1 pF on cmc, and a diode of two top-source fingers (13 uA) gave a
@@ -610,10 +611,11 @@ that stands for it.
        0.2 mV of vcm after 80 periods (reviewer's runs).
      - low
      - Noted. The p1 loop has more margin than the p2 loop, and ota_startup shows the periodic
-       steady state after 20 periods from zero state. The same slow refresh sets the start-up:
+       steady state after 20 periods from zero state, on the schematic. The same slow refresh sets the start-up:
        from zero state the outputs sit at the supply for seven periods after the ramp and the
        residue is valid from the 13th period at tt_27 on the schematic.
-     - ota_startup in signoff/mdac_pvt.toml.
+     - ota_startup by make startup (signoff/startup.toml, on the schematic). Open:
+       ``sursig:sizing:startup_extracted``.
    * - V1
      - The folding current is the sinks' current less half the tail's, a small difference of two
        large mirrored currents. The tool predicts 77.5 uA at every corner, but the sinks sit at
@@ -670,8 +672,8 @@ that stands for it.
      - Not fixed in ota_refresh. ota_startup now ramps the supply from zero state with the
        clock running, the CMFB in place and the DAC's sign alternating, and the read of the last
        of 20 periods is within 0.03 mV of the read two periods before at ss_m40 and ff_85.
-     - ota_startup in signoff/mdac_pvt.toml and doc/corners.rst section 4. Open:
-       ``sursig:sizing:ota_refresh_error``.
+     - ota_startup by make startup, on the schematic, and doc/corners.rst section 4. Open:
+       ``sursig:sizing:ota_refresh_error`` and ``sursig:sizing:startup_extracted``.
    * - V6
      - The supply's mismatch sigma is 33 to 36 uA over the reviewer's runs, and at ff_85, where
        the mean is 0.839 mA, 35 % of runs exceed the 0.85 mA budget (largest 0.94 mA).

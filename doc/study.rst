@@ -628,11 +628,12 @@ which is the second path of B20 and belongs to the sampler's switches.
 
 The operating point starts the sense node at the output common mode, where the refresh
 capacitors hold it over the periods, so ota_loop's three periods stand for the periodic steady
-state. ota_startup checks that from zero state: after a 200 ns supply ramp with the clock
-running and the DAC's sign alternating, the read of the last of 20 periods differed from the
-read two periods before by 0.029 mV at ss_m40 and 0.026 mV at ff_85 on the schematic. The
-start-up is slow: at tt_27 on the schematic the outputs sit at the supply for the first seven
-periods after the ramp, because the sense node starts at 0 V and reads a low common mode until
-the refresh capacitors bring it to the outputs, and the residue is valid from the 13th period.
-Its last
-read, a +0.8 V step after a -0.8 V residue, was 0.79952 and 0.79964 V at ss_m40 and ff_85.
+state. ota_startup checks that from zero state on the schematic (``make startup``; on the
+extracted netlists ngspice advanced about 3.6 ns in 4 minutes, so that run is open): after a 200
+ns supply ramp with the clock running and the DAC's sign alternating, the read of the last of 20
+periods differed from the read two periods before by 0.029 mV at ss_m40 and 0.026 mV at ff_85 on
+the schematic. The start-up is slow: at tt_27 on the schematic the outputs sit at the supply for
+the first seven periods after the ramp, because the sense node starts at 0 V and reads a low
+common mode until the refresh capacitors bring it to the outputs, and the residue is valid from
+the 13th period. Its last read, a +0.8 V step after a -0.8 V residue, was 0.79952 and 0.79964 V
+at ss_m40 and ff_85.

@@ -33,7 +33,7 @@ SAMPLED_LOG = "network_pf = 4.8\nsampled_hand_uvrms = 47.0\nsampled_uvrms = 47.5
 def make_run(tmp_path, logs, network=None, margins=None):
     run = tmp_path / "run"
     for corner in ("ss_m40", "ff_85"):
-        folder = run / "spec" / "ota_startup" / corner
+        folder = tmp_path / "startup" / "spec" / "ota_startup" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(STARTUP_LOG)
     for corner, text in logs.items():
@@ -57,7 +57,7 @@ def test_table_names_the_least_gain_in_either_order(tmp_path):
         run = make_run(tmp_path / f"{first}", {"tt_27": log_text([87, first, second]),
                                                "ff_85": log_text([83, 81, 82])})
         out = tmp_path / f"{first}.rst"
-        assert main([str(run), "--limits", str(tmp_path / f"{first}" / "limits.toml"), "--out", str(out)]) == 0
+        assert main([str(run), "--limits", str(tmp_path / f"{first}" / "limits.toml"), "--startup", str(tmp_path / f"{first}" / "startup"), "--out", str(out)]) == 0
         assert "The least gain is 79.0 dB, at tt_27" in out.read_text()
 
 
@@ -68,7 +68,7 @@ def test_worst_picks_the_least_in_both_orders():
 
 def test_missing_corner_fails(tmp_path, capsys):
     run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84])})
-    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--startup", str(tmp_path / "startup"), "--out", str(tmp_path / "o.rst")]) == 1
     assert "run log not found" in capsys.readouterr().err
     assert not (tmp_path / "o.rst").exists()
 
@@ -76,7 +76,7 @@ def test_missing_corner_fails(tmp_path, capsys):
 def test_missing_report_fails(tmp_path, capsys):
     run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
     (run / "report.json").unlink()
-    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--startup", str(tmp_path / "startup"), "--out", str(tmp_path / "o.rst")]) == 1
     assert "report is missing" in capsys.readouterr().err
 
 
@@ -109,7 +109,7 @@ def read_figures_from(text):
 def test_run_names_rc_extraction(tmp_path):
     run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
     out = tmp_path / "o.rst"
-    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(out)]) == 0
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--startup", str(tmp_path / "startup"), "--out", str(out)]) == 0
     text = " ".join(out.read_text().split())
     assert 'parasitics = "rc", which gave the bias 58 wiring resistors and the ota 4401' in text
 
@@ -132,7 +132,7 @@ def test_network_table_names_the_largest_noise_and_step_in_either_order(tmp_path
         run = make_run(folder, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])},
                        {"tt_27": first, "ff_85": second})
         out = folder / "o.rst"
-        assert main([str(run), "--limits", str(folder / "limits.toml"), "--out", str(out)]) == 0
+        assert main([str(run), "--limits", str(folder / "limits.toml"), "--startup", str(folder / "startup"), "--out", str(out)]) == 0
         text = " ".join(out.read_text().split())
         noisy = "tt_27" if first[0] > second[0] else "ff_85"
         slow = "tt_27" if first[1] > second[1] else "ff_85"
@@ -144,7 +144,7 @@ def test_network_figure_missing_fails(tmp_path, capsys):
     run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
     log = run / "spec" / "ota_loop" / "ff_85" / "run.log"
     log.write_text(log.read_text().replace("step_error_mv", "step_mv"))
-    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--startup", str(tmp_path / "startup"), "--out", str(tmp_path / "o.rst")]) == 1
     assert "expected one step_error_mv from ota_loop, found 0" in capsys.readouterr().err
 
 
@@ -154,7 +154,7 @@ def test_common_mode_table_names_the_least_margin_in_either_order(tmp_path):
         run = make_run(folder, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])},
                        margins={"tt_27": first, "ff_85": second})
         out = folder / "o.rst"
-        assert main([str(run), "--limits", str(folder / "limits.toml"), "--out", str(out)]) == 0
+        assert main([str(run), "--limits", str(folder / "limits.toml"), "--startup", str(folder / "startup"), "--out", str(out)]) == 0
         text = " ".join(out.read_text().split())
         least = "tt_27" if first < second else "ff_85"
         assert f"The least common-mode phase margin is 61 degrees, at {least}" in text
@@ -163,7 +163,7 @@ def test_common_mode_table_names_the_least_margin_in_either_order(tmp_path):
 def test_startup_table_reads_both_corners(tmp_path):
     run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
     out = tmp_path / "o.rst"
-    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(out)]) == 0
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--startup", str(tmp_path / "startup"), "--out", str(out)]) == 0
     text = out.read_text()
     assert "4. Start-up" in text
     assert text.count("-0.7987") == 2
@@ -171,14 +171,14 @@ def test_startup_table_reads_both_corners(tmp_path):
 
 def test_startup_log_missing_fails(tmp_path, capsys):
     run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
-    (run / "spec" / "ota_startup" / "ss_m40" / "run.log").unlink()
-    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    (tmp_path / "startup" / "spec" / "ota_startup" / "ss_m40" / "run.log").unlink()
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--startup", str(tmp_path / "startup"), "--out", str(tmp_path / "o.rst")]) == 1
     assert "run log not found" in capsys.readouterr().err
 
 
 def test_startup_figure_garbled_fails(tmp_path, capsys):
     run = make_run(tmp_path, {"tt_27": log_text([87, 84, 84]), "ff_85": log_text([83, 79, 79])})
-    log = run / "spec" / "ota_startup" / "ff_85" / "run.log"
+    log = tmp_path / "startup" / "spec" / "ota_startup" / "ff_85" / "run.log"
     log.write_text(log.read_text().replace("startup_drift_mv = 0.004", "startup_drift_mv = O.004"))
-    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "o.rst")]) == 1
+    assert main([str(run), "--limits", str(tmp_path / "limits.toml"), "--startup", str(tmp_path / "startup"), "--out", str(tmp_path / "o.rst")]) == 1
     assert "has no number" in capsys.readouterr().err

@@ -98,8 +98,8 @@ def network_row(run: Path, corner: str) -> list[float]:
     return row
 
 
-def startup_row(run: Path, corner: str) -> list[float]:
-    figures = read_figures(run / "spec" / "ota_startup" / corner / "run.log")
+def startup_row(startup: Path, corner: str) -> list[float]:
+    figures = read_figures(startup / "spec" / "ota_startup" / corner / "run.log")
     row = []
     for name, _, _ in STARTUP_COLUMNS:
         values = figures.get(name, [])
@@ -149,7 +149,7 @@ def worst(rows: dict, column: int) -> tuple[str, float]:
     return corner, rows[corner][column]
 
 
-def render(run: Path, limits: Path) -> str:
+def render(run: Path, limits: Path, startup: Path) -> str:
     report = run / "report.json"
     if not report.is_file():
         raise CornerError(f"{report}: the run's report is missing")
@@ -175,9 +175,9 @@ def render(run: Path, limits: Path) -> str:
         "------",
         "",
         *textwrap.wrap(
-            "The figures below come from the ota_ac, ota_loop, cm_loop, ota_refresh, sampled_noise and ota_startup "
-            f"benches in the run ``signoff run signoff/mdac_pvt.toml``, on the netlists of the ota, bias and cmfb "
-            f"cells extracted {extracted}, "
+            "The figures below come from the ota_ac, ota_loop, cm_loop, ota_refresh and sampled_noise benches in "
+            f"the run ``signoff run signoff/mdac_pvt.toml``, on the netlists of the ota, bias and cmfb cells "
+            f"extracted {extracted}, "
             "at the eleven corners of signoff/mdac_pvt.limits.toml. The run's verdict line was "
             f"``SIGNOFF {verdict}``, which covers every row of the stage, most of which are open until "
             "their cells are built.", width=96, break_on_hyphens=False),
@@ -245,13 +245,16 @@ def render(run: Path, limits: Path) -> str:
             "from 0 V in 200 ns, with the clock running and the DAC's sign alternating each period, and reads "
             "the residue 25 ns after each sampling instant. The drift is the last of 20 periods' read less "
             "the read two periods before, which had the same DAC sign, and the common mode is the outputs' "
-            "less 0.75 V at the last read. The supply is the mean over the last two periods. The run "
-            f"holds it at {' and '.join(STARTUP_CORNERS)}.", width=96, break_on_hyphens=False),
+            "less 0.75 V at the last read. The supply is the mean over the last two periods. The figures "
+            f"are on the schematic, from ``make startup`` (``signoff sim signoff/startup.toml ota_startup "
+            f"--schematic``) at {' and '.join(STARTUP_CORNERS)}: on the extracted netlists ngspice advanced "
+            "about 3.6 ns in 4 minutes from zero state, so the extracted start-up is open.",
+            width=96, break_on_hyphens=False),
         "",
     ]
-    startup = {name: startup_row(run, name) for name in STARTUP_CORNERS}
+    rows = {name: startup_row(startup, name) for name in STARTUP_CORNERS}
     header = ["Corner"] + [title for _, title, _ in STARTUP_COLUMNS]
-    body = [[name] + [fmt.format(value) for (_, _, fmt), value in zip(STARTUP_COLUMNS, startup[name])]
+    body = [[name] + [fmt.format(value) for (_, _, fmt), value in zip(STARTUP_COLUMNS, rows[name])]
             for name in STARTUP_CORNERS]
     lines += rst_table(header, body)
     return "\n".join(lines)
@@ -261,10 +264,11 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m sursig.views.corners")
     parser.add_argument("run", help="the run folder, build/signoff/mdac_pvt")
     parser.add_argument("--limits", default="signoff/mdac_pvt.limits.toml")
+    parser.add_argument("--startup", default="build/startup", help="the folder of make startup's schematic runs")
     parser.add_argument("--out", default="doc/corners.rst")
     args = parser.parse_args(argv)
     try:
-        text = render(Path(args.run), Path(args.limits))
+        text = render(Path(args.run), Path(args.limits), Path(args.startup))
     except (CornerError, OSError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1

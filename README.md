@@ -30,8 +30,9 @@ doc/sizing.rst, the drawn OTA's wiring at its inner nets), `make check-predictio
 loop crossover, noise parts and current against ngspice at tt_27), `make netlist`, `make gds`,
 `make tables` (the gm/ID tables of both lvt devices at tt_27, ss_85, ff_85 and ss_m40 in data/gmid,
 with the drain noise), `make check-guard` (the guard-ring check of the OTA's input pair), `make
-pvt` (every corner and both crossings, outside CI, with the start-up run of the OTA and CMFB at
-ss_m40 and ff_85) and `make corners` (the pvt run and doc/corners.rst).
+pvt` (every corner and both crossings, outside CI), `make startup` (the OTA and CMFB from a supply
+ramp at ss_m40 and ff_85, on the schematic) and `make corners` (the pvt and start-up runs and
+doc/corners.rst).
 
 ## 2. Tools
 
