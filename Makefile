@@ -22,7 +22,7 @@ venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	python3.11 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e .
+	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
 # ---- sizing: specs/ota.toml and doc/sizing.rst from the specification ----
@@ -90,8 +90,10 @@ startup: build/netlists/.built | venv
 corners: pvt startup
 	$(RUN) -m sursig.views.corners build/signoff/mdac_pvt --startup build/startup --out doc/corners.rst
 
+# Tests run in one worker process a core, each test in a folder of its own.
 test: build/netlists/.built gds
-	$(RUN) -m pytest -q
+	mkdir -p build/ci
+	$(RUN) -m pytest -q -n auto --junitxml=build/ci/pytest.xml
 	signoff run signoff/mdac.toml
 
 clean:

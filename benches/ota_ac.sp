@@ -46,12 +46,16 @@ ecm     cmc    0  value = {max(0, min(supply, 0.9 - 20*((v(outp) + v(outn))/2 - 
 cloadp  outp   0  {load}
 cloadn  outn   0  {load}
 
+* solver
+.options klu
+
 .control
 set num_threads = 1
 let failures = 0
 
 foreach swing 0 0.8 -0.8
   alterparam target = $swing
+  rusage time
   reset
   op
 * intended operating point: input 0.5 V, output 0.75 V, within 50 mV
@@ -102,6 +106,9 @@ foreach swing 0 0.8 -0.8
     echo "second_pole_mhz = $&second_pole"
   end
 end
+
+* analysis time, which ngspice counts from the last reset
+rusage time
 
 if failures > 0
   echo "ota_ac: $&failures operating-point check(s) failed"

@@ -218,6 +218,7 @@ echo "supply_ma = $&supply"
 
 * OTA noise from 1 kHz to 100 GHz, less the switches' share, over the stage gain
 * The stage gain is the DAC's gain at 1 kHz times (Cs + Cf)/Cs.
+rusage time
 reset
 option sparse
 alter vdacp acmag = 1
@@ -241,6 +242,7 @@ echo "switch_noise_uvrms = $&switch_noise"
 echo "ota_noise_uvrms = $&ota_noise"
 
 * loop gain by Tian's method: voltage injection, then current injection
+rusage time
 reset
 option klu
 alter vdacp acmag = 0
@@ -303,6 +305,28 @@ if peak_down > peak_up
 end
 echo "step_peak_mv = $&step_peak_mv"
 
+* the sinks' bias at each read, and its largest excursion in each measured p2, against its value
+* 100 ns after the sampling instant
+let sink_bias = v(ibias)
+meas tran vbn_settled_up find sink_bias at = $&settled_time
+meas tran vbn_settled_down find sink_bias at = $&second_settled
+meas tran vbn_read_up find sink_bias at = $&read_time
+meas tran vbn_read_down find sink_bias at = $&second_read
+let vbn_off_up   = abs(sink_bias - vbn_settled_up)
+let vbn_off_down = abs(sink_bias - vbn_settled_down)
+meas tran vbn_kick_up max vbn_off_up from = $&p2_time to = $&settled_time
+meas tran vbn_kick_down max vbn_off_down from = $&second_p2_time to = $&second_settled
+let vbn_read_mv = abs(vbn_read_up - vbn_settled_up)*1000
+if abs(vbn_read_down - vbn_settled_down)*1000 > vbn_read_mv
+  let vbn_read_mv = abs(vbn_read_down - vbn_settled_down)*1000
+end
+let vbn_kick_mv = vbn_kick_up*1000
+if vbn_kick_down > vbn_kick_up
+  let vbn_kick_mv = vbn_kick_down*1000
+end
+echo "vbn_read_mv = $&vbn_read_mv"
+echo "vbn_kick_mv = $&vbn_kick_mv"
+
 * residues before each measured step, which must reach -0.8 V and +0.8 V within 20 mV
 meas tran previous_residue find residue at = $&previous_read
 echo "previous_residue_v = $&previous_residue"
@@ -361,6 +385,9 @@ let reset_first_mv    = reset_first*1000
 echo "refresh_offset_mv = $&refresh_offset_mv"
 echo "reset_output_mv = $&reset_output_mv"
 echo "reset_first_mv = $&reset_first_mv"
+
+* analysis time, which ngspice counts from the last reset
+rusage time
 
 if failures > 0
   echo "ota_loop: $&failures check(s) failed"

@@ -120,6 +120,9 @@ meas tran charge integ vdd#branch from = $&from_time to = $&stop_time
 let supply = -charge/window*1000
 echo "startup_supply_ma = $&supply"
 
+* analysis time, which ngspice counts from the last reset
+rusage time
+
 if failures > 0
   echo "ota_startup: $&failures check(s) failed"
   quit 1

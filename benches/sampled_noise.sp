@@ -72,6 +72,10 @@ btemp      temp      0  v = temper
 * common-mode loop, as in ota_ac
 ecm        cmc       0  value = {max(0, min(supply, 0.9 - 20*((v(outp) + v(outn))/2 - output_cm)))}
 
+* solver
+* ngspice's noise analysis does not support KLU, so the control block switches to Sparse for it.
+.options klu
+
 .control
 set num_threads = 1
 let failures = 0
@@ -90,6 +94,7 @@ if abs(output_cm_op - 0.75) > 0.05
   let failures = failures + 1
 end
 set kelvin = $&v(temp)
+option sparse
 
 * integrated from 1 Hz to 10 THz, where the total has converged
 noise v(frozen_p, frozen_n) vin_p dec 10 1 10t
@@ -99,6 +104,9 @@ let hand = sqrt(2*boltz*($kelvin + 273.15)*(network + parasitic)/network^2)*1e6
 echo "network_pf = $&network_pf"
 echo "sampled_uvrms = $&sampled"
 echo "sampled_hand_uvrms = $&hand"
+
+* analysis time, which ngspice counts from the last reset
+rusage time
 
 if failures > 0
   echo "sampled_noise: $&failures operating-point check(s) failed"

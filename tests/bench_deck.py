@@ -1,23 +1,28 @@
 # ------------------------------------------------------------------------------------------------
 # bench_deck.py  a bench deck runnable by plain ngspice in tests
 # ------------------------------------------------------------------------------------------------
+import atexit
+import functools
 import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
+
+from sursig import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# One trimmed library a corner and a worker process, read by every deck of that process.
+MODELS = Path(tempfile.mkdtemp(prefix="sursig_models_"))
+atexit.register(shutil.rmtree, MODELS, ignore_errors=True)
+
+
+@functools.cache
 def models(corner: str) -> str:
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
-    library = Path(kit) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise RuntimeError(f"no model library at {library}")
-    return f".lib {library} {corner}"
+    return f".include {kit.lvt_library(corner, MODELS)}"
 
 
 def schematic_deck(bench: str, control: str | None, corner: str = "tt", temp: float = 27.0,

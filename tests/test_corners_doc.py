@@ -21,7 +21,8 @@ def log_text(gains, extra=""):
 
 
 LOOP_LOG    = ("supply_ma = 0.9\nloop_dc_db = 70\ncrossover_mhz = 60\npm_deg = 65\nstage_gain = 1.99\n"
-               "ota_noise_uvrms = {noise}\nstep_error_mv = {step}\nsecond_p_ua = 120\nsecond_n_ua = 130\n"
+               "ota_noise_uvrms = {noise}\nstep_error_mv = {step}\nstep_peak_mv = 0.8\nvbn_read_mv = 1.1\n"
+               "second_p_ua = 120\nsecond_n_ua = 130\n"
                "output_cm_mv = -3\ncm_excursion_mv = 55\n")
 CM_LOG      = "cm_offset_mv = -0.3\ncm_crossover_mhz = 14.1\ncm_pm_deg = {margin}\n"
 STARTUP_LOG = ("startup_residue_v = -0.7987\nstartup_drift_mv = 0.004\nstartup_cm_mv = -2.1\n"

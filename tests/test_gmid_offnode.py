@@ -13,7 +13,6 @@ from sursig.gmid.sweep import Checked, Point, SweepError
 
 ROOT = Path(__file__).resolve().parent.parent
 REAL = ROOT / "data" / "gmid"
-WORK = ROOT / "build" / "gmid_offnode"
 
 COUNTS    = {corner: 48 if corner == "tt_27" else 24 for corner in table.CORNERS}
 SEED      = 130
@@ -24,7 +23,7 @@ CASES     = [(device, corner) for device in table.DEVICES for corner in table.CO
 # ------------------------------------------------------------------------------------------------
 # committed tables against ngspice
 # ------------------------------------------------------------------------------------------------
-def test_committed_tables_off_their_nodes(capsys):
+def test_committed_tables_off_their_nodes(capsys, tmp_path):
     """Misses are listed with their figures and do not fail; a run that cannot be read does."""
     library = sweep.model_library()
 
@@ -32,7 +31,7 @@ def test_committed_tables_off_their_nodes(capsys):
         device, corner = CASES[number]
         characterised = table.load(device, corner, REAL)
         points = sweep.draw_points(characterised, COUNTS[corner], SEED + number)
-        return device, corner, sweep.check_points(characterised, points, library, WORK / f"{device}_{corner}")
+        return device, corner, sweep.check_points(characterised, points, library, tmp_path / f"{device}_{corner}")
 
     with ThreadPoolExecutor(max_workers=MOST_RUNS) as pool:
         results = list(pool.map(one, range(len(CASES))))

@@ -17,7 +17,8 @@ FIGURES   = ("supply_ma", "stage_gain", "output_noise_uvrms", "switch_noise_uvrm
              "crossover_mhz", "pm_deg", "step_error_up_mv", "step_error_down_mv", "step_error_mv", "step_peak_mv",
              "previous_residue_v", "up_residue_v", "second_prev_p_ua", "second_prev_n_ua", "second_p_ua",
              "second_n_ua", "second_down_p_ua", "second_down_n_ua", "output_cm_mv", "output_cm_down_mv",
-             "cm_excursion_mv", "refresh_offset_mv", "reset_output_mv", "reset_first_mv")
+             "cm_excursion_mv", "refresh_offset_mv", "reset_output_mv", "reset_first_mv", "vbn_read_mv",
+             "vbn_kick_mv")
 
 
 def network(input_cm: float | None = None) -> str:
@@ -110,6 +111,21 @@ def test_step_peak_is_the_larger_peak_in_either_order(tmp_path, up, down):
     output = picked(f"let peak_up = {up}\nlet peak_down = {down}",
                     "let step_peak_mv = peak_up*1000", 'echo "step_peak_mv = $&step_peak_mv"', tmp_path)
     assert values(output, "step_peak_mv")[0] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("up, down", [(0.5019, 0.4988), (0.4988, 0.5019)])
+def test_sink_bias_at_the_read_is_the_larger_offset_in_either_order(tmp_path, up, down):
+    output = picked(f"let vbn_read_up = {up}\nlet vbn_read_down = {down}\nlet vbn_settled_up = 0.5\n"
+                    "let vbn_settled_down = 0.5", "let vbn_read_mv = abs(vbn_read_up",
+                    'echo "vbn_read_mv = $&vbn_read_mv"', tmp_path)
+    assert values(output, "vbn_read_mv")[0] == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("up, down", [(0.0088, 0.0082), (0.0082, 0.0088)])
+def test_sink_bias_kick_is_the_larger_in_either_order(tmp_path, up, down):
+    output = picked(f"let vbn_kick_up = {up}\nlet vbn_kick_down = {down}",
+                    "let vbn_kick_mv = vbn_kick_up*1000", 'echo "vbn_kick_mv = $&vbn_kick_mv"', tmp_path)
+    assert values(output, "vbn_kick_mv")[0] == pytest.approx(8.8)
 
 
 @pytest.mark.parametrize("up, down", [(0.061, 0.043), (0.043, 0.061)])

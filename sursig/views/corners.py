@@ -29,6 +29,8 @@ NETWORK_COLUMNS = [
     ("ota_loop",      "ota_noise_uvrms", "OTA noise (uVrms)",  "{:.1f}"),
     ("sampled_noise", "sampled_uvrms",   "Sampled (uVrms)",    "{:.1f}"),
     ("ota_loop",      "step_error_mv",   "Step error (mV)",    "{:.2f}"),
+    ("ota_loop",      "step_peak_mv",    "Step peak (mV)",     "{:.2f}"),
+    ("ota_loop",      "vbn_read_mv",     "vbn at read (mV)",   "{:.2f}"),
     ("ota_loop",      "output_cm_mv",    "CM at read (mV)",    "{:.0f}"),
     ("ota_loop",      "cm_excursion_mv", "CM excursion (mV)",  "{:.0f}"),
     ("ota_loop",      "crossover_mhz",   "Crossover (MHz)",    "{:.1f}"),
