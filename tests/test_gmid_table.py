@@ -241,6 +241,162 @@ def test_inversion_lands_on_a_crossing_where_a_piece_is_not_monotonic(tmp_path):
 
 
 # ------------------------------------------------------------------------------------------------
+# arrays of points
+# ------------------------------------------------------------------------------------------------
+def random_points(characterised, count, seed):
+    rng = np.random.default_rng(seed)
+    axes = characterised.axes
+    least_l = max(axes["l_um"][0], table.PFET_MIN_L_UM if characterised.device.startswith("pfet") else 0.0)
+    return (rng.uniform(least_l, axes["l_um"][-1], count), rng.uniform(axes["vgs"][0], axes["vgs"][-1], count),
+            rng.uniform(axes["vds"][0], axes["vds"][-1], count), rng.uniform(axes["vbs"][0], axes["vbs"][-1], count))
+
+
+def assert_same(found, expected):
+    np.testing.assert_allclose(found, expected, rtol=1e-14, atol=0)
+
+
+@pytest.mark.parametrize("device, corner", [("nfet_01v8_lvt", "tt_27"), ("pfet_01v8_lvt", "ss_m40")])
+def test_array_lookup_equals_scalar_lookups(device, corner):
+    real = table.load(device, corner, REAL)
+    l_um, vgs, vds, vbs = random_points(real, 40, 11)
+    together = real.values(table.QUANTITIES, l_um, vgs, vds, vbs)
+    for quantity, values in zip(table.QUANTITIES, together):
+        one_by_one = [real.at(quantity, *point) for point in zip(l_um, vgs, vds, vbs)]
+        assert_same(real.at(quantity, l_um, vgs, vds, vbs), one_by_one)
+        assert_same(values, one_by_one)
+        assert_same(real.curves(l_um, vds, vbs).at(quantity, vgs), one_by_one)
+
+
+def test_curves_take_several_vgs_at_each_point():
+    real = table.load("nfet_01v8_lvt", "tt_27", REAL)
+    l_um, _, vds, vbs = random_points(real, 5, 12)
+    vgs = np.linspace(0.2, 1.4, 7)
+    grid_vgs = np.broadcast_to(vgs, (5, 7))
+    found = real.curves(l_um, vds, vbs).at("gm_id", grid_vgs)
+    assert found.shape == (5, 7)
+    for row, (length, drain, body) in zip(found, zip(l_um, vds, vbs)):
+        assert_same(row, [real.at("gm_id", length, value, drain, body) for value in vgs])
+    assert_same(real.curves(l_um[1], vds[1], vbs[1]).at("gm_id", vgs), found[1])
+
+
+def test_curves_need_vgs_for_each_point(nfet):
+    with pytest.raises(TableError, match=r"VGS of shape \(3,\) does not run over 2 points"):
+        nfet.curves([0.5, 1.0], 0.45).at("id_w", [0.3, 0.4, 0.5])
+
+
+@pytest.mark.parametrize("axis, value", [("l_um", 2.5), ("vgs", 1.55), ("vgs", -0.01), ("vds", 0.04),
+                                         ("vbs", 0.1), ("vgs", math.nan), ("vds", math.inf)])
+def test_array_with_one_point_outside_fails_as_the_scalar_call(nfet, axis, value):
+    point = {"l_um": 0.5, "vgs": 0.6, "vds": 0.45, "vbs": 0.0}
+    with pytest.raises(TableError) as scalar:
+        nfet.at("id_w", **{**point, axis: value})
+    with pytest.raises(TableError) as array:
+        nfet.at("id_w", **{**point, axis: np.array([point[axis], value, point[axis]])})
+    assert str(array.value) == str(scalar.value)
+    assert "is outside the table's" in str(scalar.value)
+
+
+def test_pfet_array_with_one_short_length_fails_as_the_scalar_call(tmp_path):
+    write(tmp_path, "pfet_01v8_lvt")
+    pfet = table.load("pfet_01v8_lvt", "tt_27", tmp_path)
+    with pytest.raises(TableError) as scalar:
+        pfet.at("gm_id", 0.34, 0.6, 0.45)
+    with pytest.raises(TableError) as array:
+        pfet.curves([0.5, 0.34], 0.45)
+    assert str(array.value) == str(scalar.value)
+
+
+@pytest.mark.parametrize("query, message", [
+    ({"l_um": "0.5um"},                    r"L = '0.5um', but values must be numbers or arrays of numbers"),
+    ({"vgs": np.array(["0.6", "high"])},   r"VGS = array\(\['0.6', 'high'\].*must be numbers or arrays of numbers"),
+    ({"vds": None},                        r"VDS = None must be a finite number"),
+    ({"vbs": True},                        r"VBS = True must be a finite number"),
+    ({"vgs": np.array([0.6, math.nan])},   r"VGS = nan V is outside the table's VGS range"),
+])
+def test_garbled_lookup(nfet, query, message):
+    point = {"l_um": 0.5, "vgs": 0.6, "vds": 0.45, "vbs": 0.0, **query}
+    with pytest.raises(TableError, match=message):
+        nfet.at("id_w", **point)
+
+
+def test_one_lookup_of_several_quantities_checks_each_name(nfet):
+    with pytest.raises(TableError, match=r"unknown quantity 'gm'"):
+        nfet.values(("id_w", "gm"), 0.5, 0.6, 0.45)
+
+
+# ------------------------------------------------------------------------------------------------
+# bisection
+# ------------------------------------------------------------------------------------------------
+def halving_at_a_time(rises, low, high, steps):
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if rises(middle):
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+@pytest.mark.parametrize("depth", [1, 3, 4, 7])
+def test_bisection_holds_the_intervals_of_a_halving_at_a_time(depth):
+    crossings = np.array([0.1234567, 1.2345678, 0.7, 1e-4])
+    low, high = np.array([0.0, 0.3, -1.0, 0.0]), np.array([1.5, 1.5, 2.0, 0.013])
+    found = table.bisect(lambda middles: middles ** 3 < crossings[:, None] ** 3, low, high, 30, depth)
+    for index, crossing in enumerate(crossings):
+        expected = halving_at_a_time(lambda middle: middle ** 3 < crossing ** 3, low[index], high[index], 30)
+        assert (found[0][index], found[1][index]) == expected
+
+
+def test_bisection_keeps_each_search_to_its_own_row():
+    crossings = np.array([0.2, 1.1])
+    forward = table.bisect(lambda middles: middles < crossings[:, None], [0.0, 0.0], [1.5, 1.5], 32)
+    backward = table.bisect(lambda middles: middles < crossings[::-1, None], [0.0, 0.0], [1.5, 1.5], 32)
+    assert forward[0].tolist() == backward[0][::-1].tolist()
+    assert forward[1].tolist() == backward[1][::-1].tolist()
+    assert forward[0][0] < 0.2 <= forward[1][0] and forward[0][1] < 1.1 <= forward[1][1]
+
+
+def inversion_at_a_time(characterised, gm_id, l_um, vds, vbs):
+    part = characterised.falling_part(l_um, vds, vbs)
+    low, high = halving_at_a_time(lambda middle: characterised.at("gm_id", l_um, middle, vds, vbs) > gm_id,
+                                  part.vgs_low, part.vgs_high, table.BISECTION_STEPS)
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("device", table.DEVICES)
+def test_inversion_of_arrays_equals_a_halving_at_a_time(device):
+    real = table.load(device, "ss_85", REAL)
+    l_um = np.array([0.5, 2.0, 1.0, 0.5])
+    vds = np.array([0.3, 0.9, 0.45, 1.2])
+    vbs = np.array([0.0, -0.3, -0.55, -0.1])
+    gm_id = np.array([8.0, 21.0, 14.0, 12.5])
+    found = real.vgs_for_gm_id(gm_id, l_um, vds, vbs)
+    expected = [inversion_at_a_time(real, *point) for point in zip(gm_id, l_um, vds, vbs)]
+    assert found.tolist() == expected
+    assert real.vgs_for_gm_id(gm_id[::-1], l_um[::-1], vds[::-1], vbs[::-1]).tolist() == expected[::-1]
+    assert [real.vgs_for_gm_id(*point) for point in zip(gm_id, l_um, vds, vbs)] == expected
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_falling_parts_of_unequal_curves_in_either_order(order):
+    real = table.load("nfet_01v8_lvt", "tt_27", REAL)
+    points = [(0.15, 0.1, 0.0), (2.0, 1.2, -0.6)]
+    chosen = [points[index] for index in order]
+    l_um, vds, vbs = (np.array(values) for values in zip(*chosen))
+    parts = real._falling_parts(real.curves(l_um, vds, vbs))
+    assert parts == [real.falling_part(*point) for point in chosen]
+    assert parts[0] != parts[1]
+
+
+def test_inversion_of_an_array_with_one_unreachable_point_fails_as_the_scalar_call(nfet):
+    with pytest.raises(TableError) as scalar:
+        nfet.vgs_for_gm_id(26.5, 0.5, 0.45)
+    with pytest.raises(TableError) as array:
+        nfet.vgs_for_gm_id(np.array([15.0, 26.5]), 0.5, 0.45)
+    assert str(array.value) == str(scalar.value)
+
+
+# ------------------------------------------------------------------------------------------------
 # errors
 # ------------------------------------------------------------------------------------------------
 @pytest.mark.parametrize("query, message", [

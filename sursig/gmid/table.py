@@ -6,7 +6,8 @@ import math
 import numbers
 import zipfile
 import zlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -85,9 +86,10 @@ class Axis:
     every node, has a continuous slope, and is exact for quadratics.
     """
 
-    nodes:  np.ndarray
-    start:  np.ndarray
-    weight: np.ndarray
+    nodes:     np.ndarray
+    start:     np.ndarray
+    weight:    np.ndarray
+    repeated:  dict = field(default_factory=dict, compare=False, repr=False)
 
     @classmethod
     def linear(cls, nodes: np.ndarray) -> "Axis":
@@ -127,15 +129,34 @@ class Axis:
                 weight[interval] += np.outer(basis, part[first:first + width])
         return cls(nodes, start, weight)
 
-    def locate(self, values: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        """Node indices and weights, each of shape (points, stencil width)."""
+    def locate(self, values: np.ndarray, repeat: int = 1) -> tuple[np.ndarray, np.ndarray]:
+        """Node indices and weights, each of shape (points, stencil width times repeat).
+
+        A repeat lays the stencil out again for each row of another axis's stencil before it.
+        """
         nodes = self.nodes
-        interval = np.minimum(np.maximum(np.searchsorted(nodes, values, side="right") - 1, 0), nodes.size - 2)
-        fraction = (values - nodes[interval]) / (nodes[interval + 1] - nodes[interval])
+        interval = self.inner.searchsorted(values, side="right")
+        fraction = (values - nodes[interval]) / self.steps[interval]
         powers = fraction[:, None, None] ** POWERS
         weights = np.matmul(powers, self.weight[interval])[:, 0, :]
-        indices = self.start[interval][:, None] + np.arange(self.weight.shape[2])
-        return indices, weights
+        columns = self.columns(self.weight.shape[2] * repeat)
+        indices = self.start[interval][:, None] + columns
+        return indices, weights if repeat == 1 else weights[:, columns]
+
+    @cached_property
+    def steps(self) -> np.ndarray:
+        return np.diff(self.nodes)
+
+    @cached_property
+    def inner(self) -> np.ndarray:
+        """The nodes but the first and the last, whose search gives the interval of a value."""
+        return self.nodes[1:-1]
+
+    def columns(self, count: int) -> np.ndarray:
+        """0 to width - 1 over and over, count in all: the stencil's nodes repeated."""
+        if count not in self.repeated:
+            self.repeated[count] = np.arange(count) % self.weight.shape[2]
+        return self.repeated[count]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -169,108 +190,261 @@ class Table:
         return ZERO_CELSIUS_K + self.meta["temp_c"]
 
     def at(self, quantity: str, l_um, vgs, vds, vbs=0.0):
-        if quantity not in QUANTITIES:
-            raise TableError(f"{self.name}: unknown quantity {quantity!r}; the table gives {', '.join(QUANTITIES)}")
-        shape, located = self._locate(l_um, vbs, vds, vgs)
-        if quantity == "gm_id":
-            value = self._interpolate("gm_w", located) / self._interpolate("id_w", located)
-        elif quantity == "gm_ro":
-            value = self._interpolate("gm_w", located) / self._interpolate("gds_w", located)
-        elif quantity == "ft_hz":
-            value = self._interpolate("gm_w", located) / (2 * math.pi * self._interpolate("cgg_w", located))
-        elif quantity == "sid_w":
-            value = 4 * BOLTZMANN * self.temp_k * self._interpolate("gamma", located) * self._interpolate("gm_w", located)
-        else:
-            value = self._interpolate(quantity, located)
-        value = value.reshape(shape)
-        return float(value) if value.ndim == 0 else value
+        return self.values((quantity,), l_um, vgs, vds, vbs)[0]
+
+    def values(self, quantities, l_um, vgs, vds, vbs=0.0) -> tuple:
+        """Several quantities at the same points from one stencil; scalars give floats."""
+        self._check_quantities(quantities)
+        values = np.broadcast_arrays(*self._numbers((("L", l_um), ("VBS", vbs), ("VDS", vds), ("VGS", vgs))))
+        shape = values[0].shape
+        self._check_length(values[0])
+        located = [self._locate_axis(axis, value.ravel()) for axis, value in zip(AXES[:3], values)]
+        offset, weight = self._stencil(*located)
+        gate = self._locate_axis("vgs", values[3].ravel(), self._cells(offset))
+        found = self._derive(quantities, *self._whole_stencil(offset, weight, *gate))
+        return tuple(shaped(value.reshape(shape)) for value in found)
+
+    def curves(self, l_um, vds, vbs=0.0) -> "Curves":
+        """The table located at points of L, VDS and VBS, for many lookups along VGS at each."""
+        values = np.broadcast_arrays(*self._numbers((("L", l_um), ("VBS", vbs), ("VDS", vds))))
+        self._check_length(values[0])
+        located = [self._locate_axis(axis, value.ravel()) for axis, value in zip(AXES, values)]
+        return Curves(self, *self._stencil(*located))
 
     def falling_part(self, l_um: float, vds: float, vbs: float = 0.0) -> FallingPart:
         """The VGS span from the greatest gm/ID at a node up to the node where gm/ID stops falling."""
-        vgs = self.axes["vgs"]
-        gm_id = self.at("gm_id", l_um, vgs, vds, vbs)
-
-        # greatest gm/ID, last of equals
-        peak = vgs.size - 1 - int(np.argmax(gm_id[::-1]))
-
-        # last node of the falling run
-        end = peak
-        while end + 1 < vgs.size and gm_id[end + 1] < gm_id[end]:
-            end += 1
-
-        return FallingPart(float(vgs[peak]), float(vgs[end]), float(gm_id[peak]), float(gm_id[end]))
+        return self._falling_parts(self.curves(l_um, vds, vbs))[0]
 
     def vgs_for_gm_id(self, gm_id, l_um, vds, vbs=0.0):
-        """A VGS where gm/ID equals gm_id; arrays broadcast and give an array of VGS."""
-        if not any(np.ndim(value) for value in (gm_id, l_um, vds, vbs)):
-            return self._vgs_for_gm_id(gm_id, l_um, vds, vbs)
-        try:
-            values = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (gm_id, l_um, vds, vbs)))
-        except (TypeError, ValueError) as error:
-            raise TableError(f"{self.name}: gm/ID, L, VDS and VBS must be numbers or arrays of numbers ({error})") from None
-        found = [self._vgs_for_gm_id(*(float(value.flat[index]) for value in values)) for index in range(values[0].size)]
-        return np.array(found).reshape(values[0].shape)
+        """A VGS where gm/ID equals gm_id; arrays broadcast and give an array of VGS.
 
-    def _vgs_for_gm_id(self, gm_id: float, l_um: float, vds: float, vbs: float) -> float:
-        """Bisection over the falling part.
-
-        Each step keeps gm/ID above gm_id at the low end and not above it at the high end, so the
-        answer is a true crossing even where the cubic pieces are not monotonic between nodes.
+        Bisection over the falling part, with all points stepping together. Each step keeps gm/ID
+        above gm_id at the low end and not above it at the high end, so the answer is a true
+        crossing even where the cubic pieces are not monotonic between nodes.
         """
-        for label, value in (("gm/ID", gm_id), ("L", l_um), ("VDS", vds), ("VBS", vbs)):
-            if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value):
-                raise TableError(f"{self.name}: {label} = {value!r} must be a finite number")
-
-        part = self.falling_part(l_um, vds, vbs)
-        if not part.gm_id_low <= gm_id <= part.gm_id_high:
-            raise TableError(
-                f"{self.name}: gm/ID = {gm_id:g} S/A is outside the {part.gm_id_low:.3g} to "
-                f"{part.gm_id_high:.3g} S/A reachable at L = {l_um:g} um, VDS = {vds:g} V, "
-                f"VBS = {vbs:g} V, where gm/ID falls from VGS = {part.vgs_low:g} V to {part.vgs_high:g} V")
-
-        low, high = part.vgs_low, part.vgs_high
-        for _ in range(BISECTION_STEPS):
-            middle = 0.5 * (low + high)
-            if self.at("gm_id", l_um, middle, vds, vbs) > gm_id:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
-
-    # ---- interpolation ----
-    def _locate(self, l_um, vbs, vds, vgs):
-        values = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (l_um, vbs, vds, vgs)))
+        inputs = (("gm/ID", gm_id), ("L", l_um), ("VDS", vds), ("VBS", vbs))
+        scalar = not any(np.ndim(value) for _, value in inputs)
+        values = np.broadcast_arrays(*self._numbers(inputs, finite=True))
         shape = values[0].shape
+        gm_id, l_um, vds, vbs = (value.ravel() for value in values)
+
+        curves = self.curves(l_um, vds, vbs)
+        parts = self._falling_parts(curves)
+        for target, length, drain, body, part in zip(gm_id, l_um, vds, vbs, parts):
+            if not part.gm_id_low <= target <= part.gm_id_high:
+                raise TableError(
+                    f"{self.name}: gm/ID = {target:g} S/A is outside the {part.gm_id_low:.3g} to "
+                    f"{part.gm_id_high:.3g} S/A reachable at L = {length:g} um, VDS = {drain:g} V, "
+                    f"VBS = {body:g} V, where gm/ID falls from VGS = {part.vgs_low:g} V to {part.vgs_high:g} V")
+
+        low = np.array([part.vgs_low for part in parts])
+        high = np.array([part.vgs_high for part in parts])
+        low, high = bisect(lambda middles: curves.at("gm_id", middles) > gm_id[:, None], low, high,
+                           BISECTION_STEPS)
+        found = 0.5 * (low + high)
+        return float(found[0]) if scalar else found.reshape(shape)
+
+    def _falling_parts(self, curves: "Curves") -> list[FallingPart]:
+        vgs = self.axes["vgs"]
+        count = vgs.size
+        gm_id = curves.at("gm_id", np.broadcast_to(vgs, (curves.size, count)))
+        parts = []
+        for row in gm_id:
+            # greatest gm/ID, last of equals
+            peak = count - 1 - int(np.argmax(row[::-1]))
+
+            # last node of the falling run
+            stops = np.flatnonzero(~(row[peak + 1:] < row[peak:-1]))
+            end = peak + int(stops[0]) if stops.size else count - 1
+
+            parts.append(FallingPart(float(vgs[peak]), float(vgs[end]), float(row[peak]), float(row[end])))
+        return parts
+
+    # ---- inputs ----
+    def _check_quantities(self, quantities):
+        for quantity in quantities:
+            if quantity not in QUANTITIES:
+                raise TableError(f"{self.name}: unknown quantity {quantity!r}; the table gives {', '.join(QUANTITIES)}")
+
+    def _numbers(self, inputs, finite: bool = False) -> list[np.ndarray]:
+        """Each (label, value) as an array of floats; a bool, a string or, where finite, a NaN fails."""
+        arrays = []
+        for label, value in inputs:
+            if value is None or isinstance(value, (bool, np.bool_)):
+                raise TableError(f"{self.name}: {label} = {value!r} must be a finite number")
+            try:
+                array = np.asarray(value, dtype=float)
+            except (TypeError, ValueError):
+                raise TableError(f"{self.name}: {label} = {value!r}, but values must be numbers or arrays "
+                                 f"of numbers") from None
+            if finite and not np.all(np.isfinite(array)):
+                raise TableError(f"{self.name}: {label} = {float(array[~np.isfinite(array)].flat[0])!r} "
+                                 f"must be a finite number")
+            arrays.append(array)
+        return arrays
+
+    def _check_length(self, l_um: np.ndarray):
         if self.device.startswith("pfet"):
-            short = values[0] < PFET_MIN_L_UM - SLACK
+            short = l_um < PFET_MIN_L_UM - SLACK
             if short.any():
-                raise TableError(f"{self.name}: L = {values[0][short].flat[0]:g} um is under the "
+                raise TableError(f"{self.name}: L = {l_um[short].flat[0]:g} um is under the "
                                  f"{PFET_MIN_L_UM} um minimum length of {self.device}")
 
-        located = []
-        for axis, value in zip(AXES, values):
-            nodes = self.axes[axis]
-            outside = ~np.isfinite(value) | (value < nodes[0] - SLACK) | (value > nodes[-1] + SLACK)
+    # ---- interpolation ----
+    def _locate_axis(self, axis: str, value: np.ndarray, repeat: int = 1) -> tuple[np.ndarray, np.ndarray]:
+        nodes = self.axes[axis]
+        if value.size and not nodes[0] <= value.min() <= value.max() <= nodes[-1]:
+            outside = ~((value >= nodes[0] - SLACK) & (value <= nodes[-1] + SLACK))
             if outside.any():
                 label, unit = LABELS[axis]
                 raise TableError(f"{self.name}: {label} = {value[outside].flat[0]:g} {unit} is outside "
                                  f"the table's {label} range of {nodes[0]:g} to {nodes[-1]:g} {unit}")
-            located.append(self.grid[axis].locate(np.minimum(np.maximum(value, nodes[0]), nodes[-1]).ravel()))
+            value = np.minimum(np.maximum(value, nodes[0]), nodes[-1])
+        return self.grid[axis].locate(value, repeat)
 
-        # one index array and one weight array over the stencil of all four axes
-        count = len(AXES)
-        indices, weight = [], 1.0
-        for position, (index, weights) in enumerate(located):
-            shape_of = [index.shape[0]] + [1] * count
-            shape_of[position + 1] = index.shape[1]
-            indices.append(index.reshape(shape_of))
-            weight = weight * weights.reshape(shape_of)
-        return shape, (tuple(indices), weight)
+    def _stencil(self, length, body, drain) -> tuple[np.ndarray, np.ndarray]:
+        """Flat offsets of the VGS rows in the stencil of L, VBS and VDS, and their weights.
 
-    def _interpolate(self, quantity: str, located) -> np.ndarray:
-        indices, weight = located
-        total = (self.arrays[quantity][indices] * weight).reshape(weight.shape[0], -1).sum(axis=1)
-        return np.exp(total) if quantity in LOGARITHMIC else total
+        Both have one row for each point, in the order of L, then VBS, then VDS, each entry repeated
+        for the VGS stencil after it. The weights multiply in the axes' order, L first, so that every
+        lookup of a point gives the same float.
+        """
+        (length_index, length_weight), (body_index, body_weight), (drain_index, drain_weight) = length, body, drain
+        points = length_index.shape[0]
+        sizes = [self.axes[axis].size for axis in AXES]
+        length_index = (length_index * sizes[1]).reshape(points, -1, 1, 1)
+        offset = ((length_index + body_index.reshape(points, 1, -1, 1)) * sizes[2]
+                  + drain_index.reshape(points, 1, 1, -1)) * sizes[3]
+        weight = (length_weight.reshape(points, -1, 1, 1) * body_weight.reshape(points, 1, -1, 1)
+                  * drain_weight.reshape(points, 1, 1, -1))
+        width = self.grid["vgs"].weight.shape[2]
+        return (np.repeat(offset.reshape(points, -1), width, axis=1),
+                np.repeat(weight.reshape(points, -1), width, axis=1))
+
+    def _cells(self, offset: np.ndarray) -> int:
+        """The number of VGS rows in a stencil of L, VBS and VDS."""
+        return offset.shape[1] // self.grid["vgs"].weight.shape[2]
+
+    @staticmethod
+    def _whole_stencil(offset, weight, gate_index, gate_weight) -> tuple[np.ndarray, np.ndarray]:
+        """Flat indices and weights of the stencil of all four axes, from the VGS stencil repeated."""
+        return offset + gate_index, weight * gate_weight
+
+    def _derive(self, quantities, flat, weight) -> list[np.ndarray]:
+        """Each quantity from the interpolated base quantities, each base quantity interpolated once."""
+        base = {}
+
+        # Keep the stencil on the last, contiguous axis. numpy then sums each row in the same order
+        # for any number of points, so an array lookup gives the floats of a point at a time.
+        def part(name):
+            if name not in base:
+                total = (self.arrays[name].take(flat) * weight).sum(axis=1)
+                base[name] = np.exp(total) if name in LOGARITHMIC else total
+            return base[name]
+
+        found = []
+        for quantity in quantities:
+            if quantity == "gm_id":
+                found.append(part("gm_w") / part("id_w"))
+            elif quantity == "gm_ro":
+                found.append(part("gm_w") / part("gds_w"))
+            elif quantity == "ft_hz":
+                found.append(part("gm_w") / (2 * math.pi * part("cgg_w")))
+            elif quantity == "sid_w":
+                found.append(4 * BOLTZMANN * self.temp_k * part("gamma") * part("gm_w"))
+            else:
+                found.append(part(quantity))
+        return found
+
+
+def shaped(value: np.ndarray):
+    return float(value) if value.ndim == 0 else value
+
+
+# ------------------------------------------------------------------------------------------------
+# curves along VGS
+# ------------------------------------------------------------------------------------------------
+class Curves:
+    """A table located in L, VBS and VDS at a number of points, looked up along VGS at each.
+
+    A lookup here multiplies and sums in the same order as Table.at, so it gives the same float.
+    """
+
+    def __init__(self, table: Table, offset: np.ndarray, weight: np.ndarray):
+        self.table  = table
+        self.offset = offset
+        self.weight = weight
+        self.size   = offset.shape[0]
+
+    def point(self, index: int) -> "Curves":
+        return Curves(self.table, self.offset[index:index + 1], self.weight[index:index + 1])
+
+    def at(self, quantity: str, vgs):
+        return self.values((quantity,), vgs)[0]
+
+    def values(self, quantities, vgs) -> tuple:
+        """Quantities at vgs, whose first axis runs over the points; one point takes any shape."""
+        table = self.table
+        table._check_quantities(quantities)
+        (vgs,) = table._numbers((("VGS", vgs),))
+        shape = vgs.shape
+        if self.size > 1 and shape[:1] != (self.size,):
+            raise TableError(f"{table.name}: VGS of shape {shape} does not run over {self.size} points")
+        columns = vgs.size // self.size
+        gate = table._locate_axis("vgs", vgs.ravel(), table._cells(self.offset))
+        offset, weight = self.offset, self.weight
+        if columns > 1:
+            offset, weight = np.repeat(offset, columns, axis=0), np.repeat(weight, columns, axis=0)
+        found = table._derive(quantities, *table._whole_stencil(offset, weight, *gate))
+        return tuple(shaped(value.reshape(shape)) for value in found)
+
+
+# ------------------------------------------------------------------------------------------------
+# bisection
+# ------------------------------------------------------------------------------------------------
+# Steps of a bisection taken in one lookup of the 2^depth - 1 middles that they could visit. Four
+# steps, 15 middles, gave the shortest sizing run of depths 3 to 6.
+BISECTION_DEPTH = 4
+
+
+def bisect(rises, low, high, steps: int, depth: int = BISECTION_DEPTH) -> tuple[np.ndarray, np.ndarray]:
+    """The intervals that `steps` halvings of [low, high] leave, for arrays of searches at once.
+
+    rises(middles) is True where a search moves its low end up to the middle; middles has one row
+    for each search. Each middle is 0.5 (low + high) of the interval that a halving at a time
+    would hold, so the intervals are those of the step-by-step bisection to the last bit.
+    """
+    lows = np.array(low, dtype=float).ravel().tolist()
+    highs = np.array(high, dtype=float).ravel().tolist()
+    done = 0
+    while done < steps:
+        levels = min(depth, steps - done)
+        trees = [halvings(first, last, levels) for first, last in zip(lows, highs)]
+        moves = np.asarray(rises(np.array([edges[1:-1] for edges in trees])), dtype=bool).tolist()
+
+        # the path that a halving at a time takes through the middles
+        for search, (edges, row) in enumerate(zip(trees, moves)):
+            first, last = 0, len(edges) - 1
+            for _ in range(levels):
+                middle = (first + last) // 2
+                if row[middle - 1]:
+                    first = middle
+                else:
+                    last = middle
+            lows[search], highs[search] = edges[first], edges[last]
+        done += levels
+    return np.array(lows), np.array(highs)
+
+
+def halvings(low: float, high: float, levels: int) -> list[float]:
+    """The ends of the 2^levels intervals that halving [low, high] levels times makes, in order."""
+    edges = [low, high]
+    for _ in range(levels):
+        finer = [low]
+        for left, right in zip(edges, edges[1:]):
+            finer += (0.5 * (left + right), right)
+        edges = finer
+    return edges
 
 
 # ------------------------------------------------------------------------------------------------

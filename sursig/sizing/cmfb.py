@@ -40,9 +40,9 @@ def width(size) -> float:
 def at_vds(kind: str, corner: str, diode: Device, mirrored: Device, current_a: float, vds: float) -> float:
     """The current of `mirrored`, at vds, whose gate sits on `diode` carrying current_a."""
     vgs = vgs_of_diode(kind, corner, width(diode), diode.l_um, current_a)
-    ratio = (quantity_at(kind, corner, "id_w", mirrored.l_um, vgs, vds, 0.0)
-             / quantity_at(kind, corner, "id_w", diode.l_um, vgs, vgs, 0.0))
-    return current_a * ratio * width(mirrored) / width(diode)
+    mirrored_w, diode_w = quantity_at(kind, corner, "id_w", [mirrored.l_um, diode.l_um], vgs, [vds, vgs],
+                                      0.0).tolist()
+    return current_a * (mirrored_w / diode_w) * width(mirrored) / width(diode)
 
 
 def currents(ota, bias, figures, spec) -> CmfbCurrents:

@@ -4,6 +4,8 @@
 from dataclasses import dataclass
 from functools import lru_cache
 
+import numpy as np
+
 from sursig.gmid import table as gmid_table
 
 BOLTZMANN   = 1.380649e-23
@@ -11,6 +13,10 @@ DEVICES     = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8_lvt"}
 VBS_STEP_V  = 0.02
 SEARCH_STEPS = 32
 DIODE_STEPS  = 8
+
+# Operating points kept, so that a fixed-point loop that asks again for the same point is answered
+# from memory. The tables do not change while the tool runs.
+CACHED_POINTS = 1 << 16
 
 
 class OperatingError(ValueError):
@@ -60,17 +66,28 @@ def point(kind: str, corner: str, w_um: float, l_um: float, vgs: float, vds: flo
     data = table(kind, corner)
     vbs = clip_vbs(data.axes["vbs"], vbs)
     vds = min(max(vds, float(data.axes["vds"][0])), float(data.axes["vds"][-1]))
-
-    def quantity(name, at_vbs=vbs):
-        return data.at(name, l_um, vgs, vds, at_vbs)
-
-    low, high = clip_vbs(data.axes["vbs"], vbs - VBS_STEP_V), clip_vbs(data.axes["vbs"], vbs + VBS_STEP_V)
-    gmbs_w = (quantity("id_w", high) - quantity("id_w", low)) / (high - low) if high > low else 0.0
-    return Op(vgs=vgs, vds=vds, vbs=vbs, id=quantity("id_w") * w_um, gm=quantity("gm_w") * w_um,
-              gds=quantity("gds_w") * w_um, gmbs=max(gmbs_w, 0.0) * w_um, cgg=quantity("cgg_w") * w_um,
-              vdsat=quantity("vdsat"), gamma=quantity("gamma"))
+    return operating_point(data.curves(l_um, vds, body_biases(data, vbs)), w_um, vgs, vds, vbs)
 
 
+def body_biases(data, vbs: float) -> list[float]:
+    """vbs and the biases on either side of it from which gmbs is taken, held inside the grid."""
+    return [vbs, clip_vbs(data.axes["vbs"], vbs - VBS_STEP_V), clip_vbs(data.axes["vbs"], vbs + VBS_STEP_V)]
+
+
+def operating_point(curves, w_um: float, vgs: float, vds: float, vbs: float) -> Op:
+    """The Op at vgs from curves located at vds and the three body_biases of vbs."""
+    names = ("id_w", "gm_w", "gds_w", "cgg_w", "vdsat", "gamma")
+    found = dict(zip(names, curves.values(names, [vgs] * 3)))
+    _, low, high = body_biases(curves.table, vbs)
+    _, id_low, id_high = found["id_w"].tolist()
+    gmbs_w = (id_high - id_low) / (high - low) if high > low else 0.0
+    value = {name: float(found[name][0]) for name in names}
+    return Op(vgs=vgs, vds=vds, vbs=vbs, id=value["id_w"] * w_um, gm=value["gm_w"] * w_um,
+              gds=value["gds_w"] * w_um, gmbs=max(gmbs_w, 0.0) * w_um, cgg=value["cgg_w"] * w_um,
+              vdsat=value["vdsat"], gamma=value["gamma"])
+
+
+@lru_cache(maxsize=CACHED_POINTS)
 def solve(kind: str, corner: str, w_um: float, l_um: float, current_a: float, vds: float, vbs: float) -> Op:
     """The device biased to carry current_a at vds and vbs, by bisection on VGS."""
     if current_a <= 0:
@@ -80,28 +97,27 @@ def solve(kind: str, corner: str, w_um: float, l_um: float, current_a: float, vd
     vbs_clipped = clip_vbs(data.axes["vbs"], vbs)
     vds_clipped = min(max(vds, float(data.axes["vds"][0])), float(data.axes["vds"][-1]))
     density = current_a / w_um
-    if data.at("id_w", l_um, high, vds_clipped, vbs_clipped) < density:
+    curves = data.curves(l_um, vds_clipped, body_biases(data, vbs_clipped))
+    curve = curves.point(0)
+    at_high, at_low = curve.at("id_w", [high, low]).tolist()
+    if at_high < density:
         raise OperatingError(f"{kind} W {w_um:g} um L {l_um:g} um at {corner}: {current_a * 1e6:.1f} uA "
                              f"needs more than the table's VGS of {high:g} V")
-    if data.at("id_w", l_um, low, vds_clipped, vbs_clipped) > density:
+    if at_low > density:
         raise OperatingError(f"{kind} W {w_um:g} um L {l_um:g} um at {corner}: {current_a * 1e6:.3f} uA "
                              f"is under the table's least VGS of {low:g} V")
-    for _ in range(SEARCH_STEPS):
-        middle = 0.5 * (low + high)
-        if data.at("id_w", l_um, middle, vds_clipped, vbs_clipped) < density:
-            low = middle
-        else:
-            high = middle
-    return point(kind, corner, w_um, l_um, 0.5 * (low + high), vds, vbs)
+    low, high = gmid_table.bisect(lambda middles: curve.at("id_w", middles) < density, low, high, SEARCH_STEPS)
+    return operating_point(curves, w_um, 0.5 * (float(low[0]) + float(high[0])), vds_clipped, vbs_clipped)
 
 
-def quantity_at(kind: str, corner: str, name: str, l_um: float, vgs: float, vds: float, vbs: float) -> float:
-    """A table quantity with VDS and VBS held inside the grid."""
+def quantity_at(kind: str, corner: str, name: str, l_um, vgs, vds, vbs):
+    """A table quantity with VDS and VBS held inside the grid; arrays give an array."""
     data = table(kind, corner)
-    vds = min(max(vds, float(data.axes["vds"][0])), float(data.axes["vds"][-1]))
-    return data.at(name, l_um, vgs, vds, clip_vbs(data.axes["vbs"], vbs))
+    vds = np.clip(vds, data.axes["vds"][0], data.axes["vds"][-1])
+    return data.at(name, l_um, vgs, vds, np.clip(vbs, data.axes["vbs"][0], data.axes["vbs"][-1]))
 
 
+@lru_cache(maxsize=CACHED_POINTS)
 def density_at(kind: str, corner: str, gm_id: float, l_um: float, vds: float, vbs: float) -> tuple[float, float]:
     """VGS and id/W in A/um of a role at its gm/ID."""
     data = table(kind, corner)
@@ -130,6 +146,5 @@ LOW_VDS_V = (0.05, 0.15)
 def channel_conductance_w(kind: str, corner: str, l_um: float, vgs: float, vbs: float) -> float:
     """Conductance per um of width of a device at VDS = 0, in S/um."""
     v1, v2 = LOW_VDS_V
-    i1 = quantity_at(kind, corner, "id_w", l_um, vgs, v1, vbs)
-    i2 = quantity_at(kind, corner, "id_w", l_um, vgs, v2, vbs)
+    i1, i2 = quantity_at(kind, corner, "id_w", l_um, vgs, LOW_VDS_V, vbs).tolist()
     return (i1 * v2 ** 2 - i2 * v1 ** 2) / (v1 * v2 * (v2 - v1))

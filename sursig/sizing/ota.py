@@ -203,8 +203,9 @@ def family(per_finger_a: float, id_w: float, finger_um: float, l_um: float) -> t
 
 def diode_for(kind: str, corner: str, vgs: float, current_a: float, first_l_um: float) -> Device:
     """A one-finger diode whose VGS is vgs at current_a, on the shortest length that fits."""
-    for l_um in [first_l_um] + [value for value in BIAS_LENGTHS_UM if value > first_l_um]:
-        id_w = quantity_at(kind, corner, "id_w", l_um, vgs, vgs, 0.0)
+    lengths = [first_l_um] + [value for value in BIAS_LENGTHS_UM if value > first_l_um]
+    densities = quantity_at(kind, corner, "id_w", lengths, vgs, vgs, 0.0).tolist()
+    for l_um, id_w in zip(lengths, densities):
         width_um = current_a / id_w
         if width_um >= rules.CHANNEL_WIDTH:
             return Device(snap_up(width_um), l_um, 1)
