@@ -12,14 +12,14 @@ import pytest
 
 from sursig.cells.devices import Mim
 from sursig.layout import rules
-from sursig.layout.assemble import (TAB_GAP, Assembly, LayoutError, Terminal, allocate_columns, cap_block,
-                                    pack_tracks)
+from sursig.layout.assemble import (RAIL_VIA_CLEAR, RAIL_VIA_MARGIN, RAIL_VIA_PITCH, TAB_GAP, Assembly, LayoutError,
+                                    Terminal, allocate_columns, cap_block, pack_tracks, rail_via_spots)
 from sursig.layout.guard import GUARD_CLEARANCE, RING_WIDTH, draw_guard_ring
 from sursig.layout.mim import MimParams, draw_mim
 from sursig.layout.mos import (END_LENGTH, STRIP_GAP, MosParams, Plan, Row, draw_mos, draw_pair, pair_order,
                                row_spans, strip_straps)
-from sursig.layout.route import label, via_stack, wire
-from sursig.layout.tap import TAP_WIDTH, TapParams, draw_tap
+from sursig.layout.route import area, label, spread_cuts, via_stack, wire
+from sursig.layout.tap import CONTACT_PITCH, TAP_WIDTH, TapParams, draw_tap
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -347,9 +347,34 @@ def test_substrate_tap_runs_vertically():
     assert ports.strap[3] - ports.strap[1] > ports.strap[2] - ports.strap[0]
     assert not boxes(cell, "nwell")
     contacts = boxes(cell, "licon1")
-    assert len(contacts) == 8
+    assert len(contacts) == 2
+    assert contacts == boxes(cell, "mcon")
     for contact in contacts:
         assert encloses(ports.tap, contact, rules.TAP_ENCLOSE_LICON_END)
+
+
+@pytest.mark.parametrize("extra, count", [(0.0, 3), (rules.GRID, 4)])
+def test_long_tap_contacts_stay_within_their_pitch(extra, count):
+    length = round(2 * CONTACT_PITCH + rules.LICON_SIZE + 2 * rules.TAP_ENCLOSE_LICON_END + extra, 3)
+    cell   = gdstk.Cell("tap")
+    ports  = draw_tap(cell, TapParams("ptap", length))
+    contacts = boxes(cell, "licon1")
+    assert len(contacts) == count
+    assert contacts == boxes(cell, "mcon")
+    assert contacts[0][0] == pytest.approx(ports.tap[0] + rules.TAP_ENCLOSE_LICON_END)
+    assert contacts[-1][2] == pytest.approx(ports.tap[2] - rules.TAP_ENCLOSE_LICON_END)
+    assert all(right[0] - left[0] <= CONTACT_PITCH + 1e-9 for left, right in zip(contacts, contacts[1:]))
+    pads = boxes(cell, "li1")
+    assert len(pads) == count and all(area(pad) >= rules.LI_AREA - 1e-9 for pad in pads)
+
+
+@pytest.mark.parametrize("span, count", [(0.17, 1), (0.165, 0), (1.17, 2), (1.175, 3)])
+def test_spread_cuts_at_their_limits(span, count):
+    cell = gdstk.Cell("cuts")
+    cuts = spread_cuts(cell, "licon1", (0.0, 0.0, span, 0.1), 0.17, 1.0, 0.0)
+    assert len(cuts) == count
+    assert all(round(cut[2] - cut[0], 3) == 0.17 for cut in cuts)
+    assert all(right[0] - left[0] <= 1.0 + 1e-9 for left, right in zip(cuts, cuts[1:]))
 
 
 def test_guard_ring_is_closed_around_its_content():
@@ -435,6 +460,34 @@ def test_no_free_column_stops():
     second = Terminal("gate", (0.0, 2.0, 0.7, 2.3), "switch", layer="met3")
     with pytest.raises(LayoutError, match="no free column"):
         allocate_columns([first, second], {"plate": 10.0, "gate": 11.0}, {"plate": 0.3, "gate": 0.35})
+
+
+# ================================================================================================
+# Supply
+# ================================================================================================
+
+@pytest.mark.parametrize("extra, count", [(0.0, 2), (rules.GRID, 3)])
+def test_rail_vias_stay_within_their_pitch(extra, count):
+    length = round(RAIL_VIA_PITCH + 2 * RAIL_VIA_MARGIN + extra, 3)
+    spots  = rail_via_spots((0.0, 0.0, length, 0.29), [])
+    assert len(spots) == count
+    assert spots[0] == pytest.approx(RAIL_VIA_MARGIN) and spots[-1] == pytest.approx(length - RAIL_VIA_MARGIN)
+
+
+def test_short_strap_gets_one_rail_via_at_its_middle():
+    assert rail_via_spots((1.0, 0.0, 1.6, 0.29), []) == [1.3]
+
+
+@pytest.mark.parametrize("column", [0.4, 0.45])
+def test_rail_via_moves_clear_of_a_crossing_column(column):
+    spots = rail_via_spots((0.0, 0.0, 2.0, 0.29), [column])
+    assert spots == [round(column + RAIL_VIA_CLEAR, 3), 1.6] if column + RAIL_VIA_CLEAR < 1.6 else [1.6]
+    assert all(abs(spot - column) >= RAIL_VIA_CLEAR - 1e-9 for spot in spots)
+
+
+def test_rail_via_with_columns_all_along_stops():
+    with pytest.raises(LayoutError, match="no spot for a rail via"):
+        rail_via_spots((0.0, 0.0, 2.0, 0.29), [0.4, 1.0, 1.6])
 
 
 # ================================================================================================

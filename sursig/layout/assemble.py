@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # assemble.py  rows of devices joined through one trunk channel
 # ------------------------------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -26,10 +27,11 @@ TRUNK_PITCH     = 0.80
 TRUNK_END_GAP   = 1.5       # between two trunks that share a track
 SUPPLY_WIDTH    = 0.80
 RAIL_WIDTH      = 2.0       # met3 over a row's tap strip
-RAIL_VIA_PITCH  = 1.5
+RAIL_VIA_PITCH  = 40.0
+RAIL_VIA_CUTS   = 2         # along the strip, in each cut layer of a rail's via array
 RAIL_VIA_CLEAR  = 0.75      # rail via to a crossing column, centre to centre
-MESH_WIDTH      = 1.6       # met4 from a supply trunk across the rails of its side
-MESH_PITCH      = 20.0
+RAIL_VIA_MARGIN = 0.4       # tap strap end to a rail via's centre
+STRAP_WIDTH     = 3.0       # met4 from a supply trunk across the rails of its side, under wide-metal spacing
 LANDING         = 2.0       # capm edge to a capacitor terminal's via
 TAB_WIDTH       = 3.0
 TAB_GAP         = 1.0       # between the bottom plate's met3 tab and the top plate's met4 tab
@@ -455,10 +457,12 @@ def cut_count(span: float, size: float, space: float, margin: float) -> int:
 
 def draw_supplies(assembly: Assembly, taps: list, heights: dict, extent: tuple, columns: list,
                   supplies: tuple) -> None:
-    """A met3 rail over every tap strip of its side's supply, and met4 straps down to the trunk.
+    """A met3 rail over every tap strip of its side's supply, and one met4 strap down to the trunk.
 
     A device's source joins its row's tap strip through met1 as wide as the device, and the
-    rails and straps carry its current on to the trunk without passing through a column.
+    rails and the strap carry its current on to the trunk without passing through a column.
+    The supplies are drawn as a tree of few wide pieces, since Magic's resistance extraction
+    turns every loop of a mesh into resistors that the benches then carry.
     """
     low, high = extent
     for net, above in ((supplies[0], True), (supplies[1], False)):
@@ -468,12 +472,8 @@ def draw_supplies(assembly: Assembly, taps: list, heights: dict, extent: tuple, 
             centre = rules.snap((tap.strap[1] + tap.strap[3]) / 2)
             rectangle(assembly.top, "met3", rect(low, centre - RAIL_WIDTH / 2, high, centre + RAIL_WIDTH / 2))
             crossing = [column.x for column in columns if column.low <= centre <= column.high]
-            x = tap.strap[0] + RAIL_VIA_PITCH / 2
-            while x <= tap.strap[2] - RAIL_VIA_PITCH / 2:
-                spot = rules.snap(x)
-                if all(abs(spot - other) >= RAIL_VIA_CLEAR for other in crossing):
-                    via_stack(assembly.top, "met1", "met3", spot, centre, along="x")
-                x += RAIL_VIA_PITCH
+            for spot in rail_via_spots(tap.strap, crossing):
+                via_stack(assembly.top, "met1", "met3", spot, centre, columns=RAIL_VIA_CUTS, along="x")
         if not rails:
             continue
 
@@ -483,24 +483,34 @@ def draw_supplies(assembly: Assembly, taps: list, heights: dict, extent: tuple, 
             y0, y1 = trunk_y - SUPPLY_WIDTH / 2, outer_y + RAIL_WIDTH / 2
         else:
             y0, y1 = outer_y - RAIL_WIDTH / 2, trunk_y + SUPPLY_WIDTH / 2
-        columns_across = cut_count(MESH_WIDTH, rules.VIA3_SIZE, rules.VIA3_SPACE, rules.MET3_ENCLOSE_VIA3_END)
-        for x in mesh_positions(low, high):
-            rectangle(assembly.top, "met4", rect(x - MESH_WIDTH / 2, y0, x + MESH_WIDTH / 2, y1))
-            for y, across in [(trunk_y, SUPPLY_WIDTH)] + [(rules.snap((tap.strap[1] + tap.strap[3]) / 2), RAIL_WIDTH)
-                                                          for tap in rails]:
-                rows = cut_count(across, rules.VIA3_SIZE, rules.VIA3_SPACE, rules.MET3_ENCLOSE_VIA3)
-                via_stack(assembly.top, "met3", "met4", x, y, columns=columns_across, rows=rows, along="x")
+        rectangle(assembly.top, "met4", rect(-STRAP_WIDTH / 2, y0, STRAP_WIDTH / 2, y1))
+        columns_across = cut_count(STRAP_WIDTH, rules.VIA3_SIZE, rules.VIA3_SPACE, rules.MET3_ENCLOSE_VIA3_END)
+        for y, across in [(trunk_y, SUPPLY_WIDTH)] + [(rules.snap((tap.strap[1] + tap.strap[3]) / 2), RAIL_WIDTH)
+                                                      for tap in rails]:
+            rows = cut_count(across, rules.VIA3_SIZE, rules.VIA3_SPACE, rules.MET3_ENCLOSE_VIA3)
+            via_stack(assembly.top, "met3", "met4", 0.0, y, columns=columns_across, rows=rows, along="x")
 
 
-def mesh_positions(low: float, high: float) -> list:
-    """Strap centres: one on the axis, others every pitch outward, and one at each end."""
-    first, last = rules.snap(low + MESH_WIDTH / 2), rules.snap(high - MESH_WIDTH / 2)
-    spots = {0.0, first, last}
-    step = MESH_PITCH
-    while -step >= first + MESH_PITCH / 2:
-        spots.update((rules.snap(-step), rules.snap(step)))
-        step += MESH_PITCH
-    return sorted(spot for spot in spots if first <= spot <= last)
+def rail_via_spots(strap: Rect, crossing: list) -> list:
+    """Via centres at most a pitch apart along a tap strap, each moved to the nearest spot clear of the columns."""
+    first, last = strap[0] + RAIL_VIA_MARGIN, strap[2] - RAIL_VIA_MARGIN
+    if last < first:
+        first = last = (strap[0] + strap[2]) / 2
+    count = math.ceil((last - first) / RAIL_VIA_PITCH - 1e-9) + 1
+    step = (last - first) / (count - 1) if count > 1 else 0.0
+    spots = []
+    for index in range(count):
+        aim = rules.snap(first + index * step)
+        reach = int(min(RAIL_VIA_PITCH / 2, last - first) / COLUMN_STEP + 1e-6)
+        for offset in sorted(range(-reach, reach + 1), key=abs):
+            spot = rules.snap(aim + offset * COLUMN_STEP)
+            if (first - 1e-9 <= spot <= last + 1e-9 and spot not in spots
+                    and all(abs(spot - other) >= RAIL_VIA_CLEAR - 1e-9 for other in crossing)):
+                spots.append(spot)
+                break
+    if not spots:
+        raise LayoutError(f"no spot for a rail via on the tap strap at {strap}: columns cross it all along")
+    return spots
 
 
 # ================================================================================================

@@ -51,7 +51,7 @@ REFRESH_DEVICES  = {"mirror_vbab", "diode_vbab"}
 
 # The CMFB: each side's pfet switch halves flank the diodes and cascodes above the channel, and
 # its capacitors take the outer row there, sense plates toward the middle. Keep the capacitors
-# beyond the last tap row, since the supply mesh's met4 straps cross every row inside it. The
+# beyond the last tap row, since the supply strap on met4 crosses every row inside it. The
 # switch gates' trunks lie at the channel's edges, so that their columns stay short beside the
 # sense columns.
 CMFB_PAIR_CELL   = "cmfb_pair"

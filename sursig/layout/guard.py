@@ -7,11 +7,15 @@ from dataclasses import dataclass
 import gdstk
 
 from sursig.layout import rules
-from sursig.layout.route import Rect, cuts_along, grow, height, rect, rectangle, width
+from sursig.layout.route import Rect, grow, height, rect, rectangle, spread_cuts, width
 
 RING_WIDTH      = round(rules.LICON_SIZE + 2 * rules.TAP_ENCLOSE_LICON_END, 3)
 LOCAL_WIDTH     = round(rules.LICON_SIZE + 2 * rules.LI_ENCLOSE_LICON_END, 3)
 STRAP_WIDTH     = round(rules.MCON_SIZE + 2 * rules.MET1_ENCLOSE_MCON_END, 3)
+
+# Single stacked contacts this far apart along the ring, for the reason given at the tap's
+# CONTACT_PITCH.
+CONTACT_PITCH   = 2.0
 
 # From the inner rectangle to the ring's tap. Any diffusion, tap, nwell, implant, poly, li1
 # or met1 inside the rectangle then clears the ring.
@@ -37,18 +41,21 @@ def frame(outside: Rect, inside: Rect) -> list[Rect]:
             rect(outside[0], outside[1], inside[0], outside[3])]
 
 
-def ring_cuts(cell: gdstk.Cell, layer: str, path: Rect, size: float, space: float, margin: float) -> None:
-    """Cuts centred on a rectangular path, rows on the bottom and top sides running corner to corner."""
+def ring_cuts(cell: gdstk.Cell, path: Rect, margin: float) -> None:
+    """Stacked licon and mcon cuts on a rectangular path, the bottom and top rows running corner to corner."""
+    size   = rules.LICON_SIZE
     half   = size / 2
-    rows   = []
+    cuts   = []
     for y in (path[1], path[3]):
         row = rect(path[0] - half - margin, y - half, path[2] + half + margin, y + half)
-        rows.append(cuts_along(cell, layer, row, size, space, margin))
-    low    = max(cut[3] for cut in rows[0]) + space
-    high   = min(cut[1] for cut in rows[1]) - space
+        cuts += spread_cuts(cell, "licon1", row, size, CONTACT_PITCH, margin)
+    low    = path[1] + half + CONTACT_PITCH / 2
+    high   = path[3] - half - CONTACT_PITCH / 2
     if high - low >= size - 1e-9:
         for x in (path[0], path[2]):
-            cuts_along(cell, layer, rect(x - half, low, x + half, high), size, space, 0.0)
+            cuts += spread_cuts(cell, "licon1", rect(x - half, low, x + half, high), size, CONTACT_PITCH, 0.0)
+    for cut in cuts:
+        rectangle(cell, "mcon", cut)
 
 
 def draw_guard_ring(cell: gdstk.Cell, inner: Rect, clearance: float = GUARD_CLEARANCE) -> GuardRing:
@@ -77,12 +84,9 @@ def draw_guard_ring(cell: gdstk.Cell, inner: Rect, clearance: float = GUARD_CLEA
 
     # Contacts all round
     path = grow(hole, RING_WIDTH / 2)
-    ring_cuts(cell, "licon1", path, rules.LICON_SIZE, rules.LICON_SPACE,
-              rules.TAP_ENCLOSE_LICON_END - (RING_WIDTH - rules.LICON_SIZE) / 2)
+    ring_cuts(cell, path, rules.TAP_ENCLOSE_LICON_END - (RING_WIDTH - rules.LICON_SIZE) / 2)
     for side in frame(grow(path, LOCAL_WIDTH / 2), grow(path, -LOCAL_WIDTH / 2)):
         rectangle(cell, "li1", side)
-    ring_cuts(cell, "mcon", path, rules.MCON_SIZE, rules.MCON_SPACE,
-              rules.MET1_ENCLOSE_MCON_END - (STRAP_WIDTH - rules.MCON_SIZE) / 2)
     outer_strap = grow(path, STRAP_WIDTH / 2)
     inner_strap = grow(path, -STRAP_WIDTH / 2)
     straps      = tuple(rectangle(cell, "met1", side) for side in frame(outer_strap, inner_strap))

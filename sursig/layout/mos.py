@@ -278,7 +278,14 @@ def draw(cell: gdstk.Cell, plan: Plan, origin: tuple[float, float],
         for contact in contacts:
             put("licon1", contact)
             put("mcon", contact)
-        put("li1", fit_area(grow(reach, rules.LI_ENCLOSE_LICON_END, 0.0), rules.LI_AREA))
+        # Separate li1 pads where they clear each other, so that the bar and the strap meet only
+        # at the cuts; a third path along the row multiplies the resistors Magic extracts.
+        pads = [fit_area(grow(contact, rules.LI_ENCLOSE_LICON_END, 0.0), rules.LI_AREA) for contact in contacts]
+        if all(right[0] - left[2] >= rules.LI_SPACE - 1e-9 for left, right in zip(pads, pads[1:])):
+            for pad in pads:
+                put("li1", pad)
+        else:
+            put("li1", fit_area(grow(reach, rules.LI_ENCLOSE_LICON_END, 0.0), rules.LI_AREA))
         for finger in row.members:
             box = plan.finger(finger)
             if span[0] > params.w_um:

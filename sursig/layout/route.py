@@ -2,6 +2,7 @@
 # route.py  rectangles, wires, via stacks and port labels
 # ------------------------------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 import gdstk
@@ -127,6 +128,29 @@ def cuts_along(cell: gdstk.Cell, layer: str, box: Rect, size: float, space: floa
     placed   = []
     for index in range(count):
         start = (box[0] if along_x else box[1]) + offset + index * (size + space)
+        if along_x:
+            cut = rect(start, middle - size / 2, start + size, middle + size / 2)
+        else:
+            cut = rect(middle - size / 2, start, middle + size / 2, start + size)
+        placed.append(rectangle(cell, layer, cut))
+    return placed
+
+
+def spread_cuts(cell: gdstk.Cell, layer: str, box: Rect, size: float, pitch: float,
+                margin: float) -> list[Rect]:
+    """Single cuts centred in box along its longer side, at most pitch apart, the outer two margin from its ends."""
+    along_x = width(box) >= height(box)
+    span    = width(box) if along_x else height(box)
+    free    = span - 2 * margin - size
+    if free < -1e-9:
+        return []
+    count   = 1 if free < 1e-9 else math.ceil(free / pitch - 1e-9) + 1
+    step    = free / (count - 1) if count > 1 else 0.0
+    first   = margin if count > 1 else (span - size) / 2
+    middle  = center(box)[1] if along_x else center(box)[0]
+    placed  = []
+    for index in range(count):
+        start = rules.snap((box[0] if along_x else box[1]) + first + index * step)
         if along_x:
             cut = rect(start, middle - size / 2, start + size, middle + size / 2)
         else:

@@ -7,12 +7,17 @@ from dataclasses import dataclass
 import gdstk
 
 from sursig.layout import rules
-from sursig.layout.route import Rect, bounds, cuts_along, fit_area, grow, height, rect, rectangle, width
+from sursig.layout.route import Rect, bounds, fit_area, grow, height, rect, rectangle, spread_cuts, width
 
 # Across the strip the contact keeps the end enclosure on both sides, so that either
 # side may be read as its end.
 TAP_WIDTH   = round(rules.LICON_SIZE + 2 * rules.TAP_ENCLOSE_LICON_END, 3)
 STRAP_WIDTH = round(rules.MCON_SIZE + 2 * rules.MET1_ENCLOSE_MCON_END, 3)
+
+# A tap carries only well and substrate current, so single stacked contacts this far apart
+# hold it. Magic's resistance extraction makes a node of every licon and mcon cut, and a
+# strip contacted along its whole length put thousands of them on the supplies.
+CONTACT_PITCH = 10.0
 
 KINDS = {
     "ptap": "substrate tap",
@@ -56,7 +61,7 @@ class TapPorts:
 # ================================================================================================
 
 def draw_tap(cell: gdstk.Cell, params: TapParams, origin: tuple[float, float] = (0.0, 0.0)) -> TapPorts:
-    """A tap strip whose lower left corner is at origin, contacted up to met1 along its length."""
+    """A tap strip whose lower left corner is at origin, contacted up to met1 at stacks along its length."""
     if not (rules.on_grid(origin[0]) and rules.on_grid(origin[1])):
         raise ValueError(f"{KINDS[params.kind]}: origin {origin} is off the {rules.GRID} um grid (x.1b)")
     x, y   = origin
@@ -78,11 +83,13 @@ def draw_tap(cell: gdstk.Cell, params: TapParams, origin: tuple[float, float] = 
         drawn.append(rectangle(cell, "nwell", nwell))
 
     # Contacts to met1
-    contacts = cuts_along(cell, "licon1", tap, rules.LICON_SIZE, rules.LICON_SPACE, rules.TAP_ENCLOSE_LICON_END)
-    reach    = bounds(contacts)
-    local    = grow(reach, rules.LI_ENCLOSE_LICON_END, 0.0) if along == "x" else grow(reach, 0.0, rules.LI_ENCLOSE_LICON_END)
-    local    = rectangle(cell, "li1", fit_area(local, rules.LI_AREA, along))
-    cuts_along(cell, "mcon", local, rules.MCON_SIZE, rules.MCON_SPACE, 0.0)
+    contacts = spread_cuts(cell, "licon1", tap, rules.LICON_SIZE, CONTACT_PITCH, rules.TAP_ENCLOSE_LICON_END)
+    pads = []
+    for contact in contacts:
+        rectangle(cell, "mcon", contact)
+        pad = grow(contact, rules.LI_ENCLOSE_LICON_END, 0.0) if along == "x" else grow(contact, 0.0, rules.LI_ENCLOSE_LICON_END)
+        pads.append(rectangle(cell, "li1", fit_area(pad, rules.LI_AREA, along)))
+    local = bounds(pads)
     if along == "x":
         middle = (tap[1] + tap[3]) / 2
         strap  = rect(tap[0], middle - STRAP_WIDTH / 2, tap[2], middle + STRAP_WIDTH / 2)
