@@ -146,8 +146,8 @@ let pm = 180 + phase_crossover - 360*ceil(phase_crossover/360)
 echo "cm_crossover_mhz = $&crossover_mhz"
 echo "cm_pm_deg = $&pm"
 
-* analysis time, which ngspice counts from the last reset
-rusage time
+* CPU time of this run
+shell python3 $ROOT/benches/run_cpu.py
 
 if failures > 0
   echo "cm_loop: $&failures check(s) failed"

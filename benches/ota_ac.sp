@@ -55,7 +55,6 @@ let failures = 0
 
 foreach swing 0 0.8 -0.8
   alterparam target = $swing
-  rusage time
   reset
   op
 * intended operating point: input 0.5 V, output 0.75 V, within 50 mV
@@ -107,8 +106,8 @@ foreach swing 0 0.8 -0.8
   end
 end
 
-* analysis time, which ngspice counts from the last reset
-rusage time
+* CPU time of this run
+shell python3 $ROOT/benches/run_cpu.py
 
 if failures > 0
   echo "ota_ac: $&failures operating-point check(s) failed"

@@ -218,7 +218,6 @@ echo "supply_ma = $&supply"
 
 * OTA noise from 1 kHz to 100 GHz, less the switches' share, over the stage gain
 * The stage gain is the DAC's gain at 1 kHz times (Cs + Cf)/Cs.
-rusage time
 reset
 option sparse
 alter vdacp acmag = 1
@@ -242,7 +241,6 @@ echo "switch_noise_uvrms = $&switch_noise"
 echo "ota_noise_uvrms = $&ota_noise"
 
 * loop gain by Tian's method: voltage injection, then current injection
-rusage time
 reset
 option klu
 alter vdacp acmag = 0
@@ -386,8 +384,8 @@ echo "refresh_offset_mv = $&refresh_offset_mv"
 echo "reset_output_mv = $&reset_output_mv"
 echo "reset_first_mv = $&reset_first_mv"
 
-* analysis time, which ngspice counts from the last reset
-rusage time
+* CPU time of this run
+shell python3 $ROOT/benches/run_cpu.py
 
 if failures > 0
   echo "ota_loop: $&failures check(s) failed"

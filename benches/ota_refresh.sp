@@ -77,7 +77,6 @@ alterparam coupled_bias = $&bias_op
 * each side displaced up, then down
 foreach displaced 0.3 -0.3
   alterparam displacement = $displaced
-  rusage time
   reset
 * A 20 ps step moves each figure by less than 10 uV.
   tran 100p $&stop_time
@@ -126,8 +125,8 @@ echo "refresh_above_mv = $&above_mv"
 echo "refresh_below_mv = $&below_mv"
 echo "refresh_error_mv = $&error_mv"
 
-* analysis time, which ngspice counts from the last reset
-rusage time
+* CPU time of this run
+shell python3 $ROOT/benches/run_cpu.py
 
 if failures > 0
   echo "ota_refresh: $&failures start check(s) failed"

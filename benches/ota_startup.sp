@@ -120,8 +120,8 @@ meas tran charge integ vdd#branch from = $&from_time to = $&stop_time
 let supply = -charge/window*1000
 echo "startup_supply_ma = $&supply"
 
-* analysis time, which ngspice counts from the last reset
-rusage time
+* CPU time of this run
+shell python3 $ROOT/benches/run_cpu.py
 
 if failures > 0
   echo "ota_startup: $&failures check(s) failed"

@@ -105,8 +105,8 @@ echo "network_pf = $&network_pf"
 echo "sampled_uvrms = $&sampled"
 echo "sampled_hand_uvrms = $&hand"
 
-* analysis time, which ngspice counts from the last reset
-rusage time
+* CPU time of this run
+shell python3 $ROOT/benches/run_cpu.py
 
 if failures > 0
   echo "sampled_noise: $&failures operating-point check(s) failed"

@@ -48,7 +48,7 @@ def run(deck: str, folder: Path, expect_success: bool | None = True) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1", "ROOT": str(ROOT)})
     if expect_success is not None and (result.returncode == 0) != expect_success:
         raise RuntimeError(f"ngspice exited with {result.returncode}, expected {'0' if expect_success else 'a failure'}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result.stdout

@@ -18,7 +18,7 @@ def write_run(folder, benches: dict, checks: dict | None = None):
     for (bench, corner), lines in benches.items():
         run = folder / "spec" / bench / corner
         run.mkdir(parents=True)
-        (run / "run.log").write_text("".join(f"Total analysis time (seconds) = {line}\n" for line in lines))
+        (run / "run.log").write_text("".join(f"run_cpu_s = {line}\n" for line in lines))
 
 
 def test_pytest_count_and_time(tmp_path):
@@ -46,20 +46,17 @@ def test_missing_pytest_report_fails(tmp_path):
         pytest_time(tmp_path / "absent.xml")
 
 
-def test_run_sums_each_reset_span(tmp_path):
-    write_run(tmp_path, {("ota_ac", "tt_27"): ["0", "61.5", "60.25", "59.75"]})
+def test_run_reads_its_cpu_line(tmp_path):
+    write_run(tmp_path, {("ota_ac", "tt_27"): ["181.5"]})
     assert run_cpu(tmp_path / "spec" / "ota_ac" / "tt_27" / "run.log") == pytest.approx(181.5)
 
 
-def test_run_without_analysis_time_fails(tmp_path):
-    write_run(tmp_path, {("ota_ac", "tt_27"): []})
-    with pytest.raises(TimeError, match="no analysis time printed"):
-        run_cpu(tmp_path / "spec" / "ota_ac" / "tt_27" / "run.log")
-
-
-def test_run_with_garbled_time_fails(tmp_path):
-    write_run(tmp_path, {("ota_ac", "tt_27"): ["12.0", "1.2.3"]})
-    with pytest.raises(TimeError, match="'1.2.3' is not a number"):
+@pytest.mark.parametrize("lines, message", [([], "expected one run_cpu_s, found 0"),
+                                            (["1", "2"], "expected one run_cpu_s, found 2"),
+                                            (["1.2.3"], "'1.2.3' is not a number")])
+def test_run_without_one_good_cpu_line_fails(tmp_path, lines, message):
+    write_run(tmp_path, {("ota_ac", "tt_27"): lines})
+    with pytest.raises(TimeError, match=message):
         run_cpu(tmp_path / "spec" / "ota_ac" / "tt_27" / "run.log")
 
 

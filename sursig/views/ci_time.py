@@ -8,7 +8,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+RUN_CPU = re.compile(r"^run_cpu_s = (\S+)\s*$", re.M)
 
 
 class TimeError(ValueError):
@@ -71,13 +71,13 @@ def check_times(report: Path) -> list[tuple[str, str, float]]:
 
 # ---- benches ----
 def run_cpu(log: Path) -> float:
-    """ngspice's analysis time of one run, summed over the lines that each reset closes."""
+    """The CPU seconds that the run printed, user and system, from benches/run_cpu.py."""
     if not log.is_file():
         raise TimeError(f"{log}: run log not found")
-    found = ANALYSIS.findall(log.read_text(errors="replace"))
-    if not found:
-        raise TimeError(f"{log}: no analysis time printed")
-    return sum(seconds_of(text, str(log)) for text in found)
+    found = RUN_CPU.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise TimeError(f"{log}: expected one run_cpu_s, found {len(found)}")
+    return seconds_of(found[0], str(log))
 
 
 def bench_times(spec: Path) -> dict:
