@@ -73,16 +73,38 @@ MIM_CA_F_PER_UM2 = 2.0e-15
 MIM_DW_UM        = 0.15
 
 # cap_mim_m3_1 is C = ca (W + dw) (L + dw), with ca and dw from the kit's parameters_cap_nom,
-# _high and _low.spice. The corners align the passives to the process, as the runs do.
+# _high and _low.spice.
 MIM_CORNERS = {
-    "tt": (2.0e-15,  0.15),
-    "ss": (2.23e-15, 0.245),
-    "ff": (1.78e-15, 0.055),
+    "nominal": (2.0e-15,  0.15),
+    "high":    (2.23e-15, 0.245),
+    "low":     (1.78e-15, 0.055),
 }
+
+# A plain corner name aligns the passives to the process, as signoff/mdac_pvt.limits.toml does. A
+# suffix crosses them: ff_85_rchigh has ff devices at 85 C with resistors and MiM high.
+ALIGNED_MIM   = {"tt": "nominal", "ss": "high", "ff": "low"}
+PASSIVE_MIM   = {"rchigh": "high", "rclow": "low"}
+
+
+def corner_parts(corner: str) -> tuple[str, str]:
+    """The gm/ID table's corner and the MiM's corner of a name such as ss_85 or ff_85_rchigh."""
+    from sursig.gmid.table import CORNERS
+
+    parts = corner.split("_") if isinstance(corner, str) else []
+    if len(parts) not in (2, 3) or parts[0] not in ALIGNED_MIM:
+        raise PredictionError(f"corner {corner!r} is not PROCESS_TEMP or PROCESS_TEMP_rchigh or _rclow")
+    devices = "_".join(parts[:2])
+    if len(parts) == 3 and parts[2] not in PASSIVE_MIM:
+        raise PredictionError(f"corner {corner!r}: unknown passive suffix {parts[2]!r}; the suffixes are "
+                              f"{', '.join(PASSIVE_MIM)}")
+    if devices not in CORNERS:
+        raise PredictionError(f"corner {corner!r}: no gm/ID table for {devices}; the tables cover "
+                              f"{', '.join(CORNERS)}")
+    return devices, PASSIVE_MIM[parts[2]] if len(parts) == 3 else ALIGNED_MIM[parts[0]]
 
 
 def mim_f(w_um: float, l_um: float, corner: str = "tt_27") -> float:
-    ca, dw = MIM_CORNERS[corner.split("_")[0]]
+    ca, dw = MIM_CORNERS[corner_parts(corner)[1]]
     return ca * (w_um + dw) * (l_um + dw)
 
 
@@ -94,6 +116,41 @@ def unity_gain_hz(gm_s: float, c_c_f: float) -> float:
 def feedback_factor(c_s_f: float, c_f_f: float, c_p_f: float) -> float:
     """Cf/(Cs + Cf + Cp) of the flip-around network, Cp holding the OTA's input."""
     return c_f_f / (c_s_f + c_f_f + c_p_f)
+
+
+# ================================================================================================
+# The step in the flip-around network
+# ================================================================================================
+# When the DAC switches close, the summing nodes jump and pull each output against the step
+# through Cf before the OTA answers. The residue then slews from that kick at the differential slew
+# rate until its error is the slew rate times tau, and settles linearly from there.
+
+def feedthrough_v(step_v: float, c_s_f: float, c_f_f: float, c_p_f: float, c_out_f: float) -> float:
+    """The differential residue's kick against a step of step_v, with c_out_f on each output besides Cf."""
+    dac_v = step_v * c_f_f / c_s_f
+    return dac_v * c_s_f * c_f_f / ((c_s_f + c_f_f + c_p_f) * c_out_f + c_f_f * (c_s_f + c_p_f))
+
+
+def dynamic_error_v(window_s: float, tau_s: float, slew_tau_v: float, step_v: float) -> float:
+    """Error left at the window's end after slewing and then settling linearly."""
+    if step_v <= slew_tau_v:
+        return step_v * math.exp(-window_s / tau_s)
+    slewing = (step_v - slew_tau_v) / slew_tau_v * tau_s
+    if slewing >= window_s:
+        return step_v
+    return slew_tau_v * math.exp(-(window_s - slewing) / tau_s)
+
+
+def crossing_time_s(step_v: float, kick_v: float, slew_v_per_s: float, tau_s: float, level_v: float) -> float:
+    """When the residue, from -kick_v towards step_v, first reaches level_v."""
+    if not -kick_v < level_v < step_v:
+        raise PredictionError(f"level {level_v:g} V lies outside the step from {-kick_v:g} V to {step_v:g} V")
+    travel, linear = step_v + kick_v, slew_v_per_s * tau_s
+    if travel <= linear:
+        return tau_s * math.log(travel / (step_v - level_v))
+    if step_v - level_v >= linear:
+        return (level_v + kick_v) / slew_v_per_s
+    return (travel - linear) / slew_v_per_s + tau_s * math.log(linear / (step_v - level_v))
 
 
 @dataclass(frozen=True)
@@ -108,7 +165,7 @@ class Figures:
     beta:            float
     crossover_hz:    float
     second_pole_hz:  float
-    slew_v_per_s:    float
+    slew_v_per_s:    float       # a side
     first_noise_v2:  float       # input-referred, differential
     second_noise_v2: float
     sampled_v2:      float
@@ -123,6 +180,10 @@ class Figures:
     second_gm_s:     float = 0.0     # the driver's and the coupled load's
     zero_hz:         float = math.inf  # of the nulling resistor and Cc, negative in the right half plane
     third_pole_hz:   float = math.inf  # of the nulling resistor and the first-stage output
+    step_slew_v_per_s: float = 0.0     # differential, while the step slews
+    kick_v:          float = 0.0       # the residue's feedthrough against the step
+    slew_time_s:     float = 0.0       # from the DAC step to half the step
+    step_error_v:    float = 0.0       # left at the read by slewing and linear settling
 
     @property
     def ota_noise_uvrms(self) -> float:
@@ -287,6 +348,18 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
     if class_ab is None:
         slew = min(slew, currents["second"] / (c_load + c_c))
 
+    # the step: its kick, its slew, the time to half the step and the error left at the read
+    # While the class-AB stage slews, one side's first stage sinks the pair's current from Cc and the
+    # other sources the top sources' current.
+    step    = spec.signal.step_v
+    window  = (spec.clock.period_ns / 2 - spec.clock.dac_delay_ns - spec.clock.decision_ns) * 1e-9
+    tau     = 1 / (2 * math.pi * beta * f_u)
+    c_out   = (network.cload_pf + network.csense_pf) * 1e-12 + c_c * c_first / (c_c + c_first)
+    kick    = feedthrough_v(step, c_s, c_f, c_p, c_out)
+    step_slew = 2 * slew if class_ab is None else (currents["pair"] + currents["fold"]) / c_c
+    slew_time = crossing_time_s(step, kick, step_slew, tau, step / 2)
+    step_error = dynamic_error_v(window, tau, step_slew * tau, step + kick)
+
     # noise, each device's drain noise at its bias
     gain_stage = (c_s + c_f) / c_f
     factor_1 = (ops["pair"].noise_current + ops["sink"].noise_current + ops["source_p"].noise_current) / ops["pair"].gm
@@ -307,4 +380,5 @@ def figures(ota, bias, network, spec, corner: str) -> Figures:
                    noise_factor_1=factor_1, noise_factor_2=factor_2, supply_a=supply,
                    c_in_f=c_in, c_load_f=c_load, c_c_f=c_c, c_first_f=c_first, coupling_share=share,
                    second_gm_s=second_gm(ops["driver"], ops["load"]), zero_hz=zero,
-                   third_pole_hz=1 / (2 * math.pi * null_r * c_first))
+                   third_pole_hz=1 / (2 * math.pi * null_r * c_first), step_slew_v_per_s=step_slew,
+                   kick_v=kick, slew_time_s=slew_time, step_error_v=step_error)

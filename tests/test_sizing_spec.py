@@ -19,7 +19,9 @@ BAD = {
     "stage_noise_over_row.toml":     r"add to 120.1 uVrms, over the 120 uVrms of the input_noise row",
     "stage_settling_over_row.toml":  r"1.601 mV is over the 1.6 mV of the settling_error row",
     "stage_current_over_row.toml":   r"budget.current_ma = 1.001 is over the 1 mA",
-    "stage_unknown_corner.toml":     r"corners.noise = 'ff_125' is not one of the tables' corners",
+    "stage_unknown_corner.toml":     r"corners.noise: corner 'ff_125': no gm/ID table for ff_125",
+    "stage_nokit_corner.toml":       r"corners.settling: corner 'nokit_27' is not PROCESS_TEMP",
+    "stage_unknown_suffix.toml":     r"corners.settling: corner 'ff_85_rcmid': unknown passive suffix 'rcmid'",
     "stage_pfet_role_short.toml":    r"roles.pair: .*length 0.345 um is under the 0.35 um minimum",
     "stage_text_gm_id.toml":         r"roles.driver.gm_id = '12' must be a number",
     "stage_missing_role.toml":       r"roles.cascode_p is missing",
@@ -43,6 +45,11 @@ BAD = {
 def test_bad_choice_names_the_entry(case, message):
     with pytest.raises(SpecError, match=message):
         stage_spec.load(LIMITS, CASES / case)
+
+
+def test_crossed_corner_is_read():
+    spec = stage_spec.load(LIMITS, CASES / "stage_crossed_corner.toml")
+    assert spec.corners.settling == "ss_m40_rclow"
 
 
 def test_noise_budget_at_the_row_is_read():

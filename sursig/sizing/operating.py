@@ -50,7 +50,9 @@ class Op:
 
 @lru_cache(maxsize=None)
 def table(kind: str, corner: str):
-    return gmid_table.load(DEVICES[kind], corner)
+    from sursig.predict import corner_parts
+
+    return gmid_table.load(DEVICES[kind], corner_parts(corner)[0])
 
 
 def temperature_k(corner: str) -> float:

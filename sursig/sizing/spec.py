@@ -7,8 +7,8 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from sursig.cells.devices import MIM_MIN_SIDE_UM, Device, Mos, SizeError
+from sursig.predict import PredictionError, corner_parts
 
-CORNER_NAMES = ("tt_27", "ss_85", "ff_85", "ss_m40")
 LIMIT_ROWS   = {
     "input_noise":    ("noise.input_uvrms", "max"),
     "settling_error": ("settle.error_pct", "max"),
@@ -274,9 +274,10 @@ def read_choices(path: Path, limits: Limits) -> StageSpec:
         raise SpecError("corners.headroom must be a list of corner names")
     for name, value in [(key, corners_table[key]) for key in ("noise", "settling", "nominal")] + \
                        [("headroom", value) for value in headroom]:
-        if value not in CORNER_NAMES:
-            raise SpecError(f"corners.{name} = {value!r} is not one of the tables' corners "
-                            f"{', '.join(CORNER_NAMES)}")
+        try:
+            corner_parts(value)
+        except PredictionError as error:
+            raise SpecError(f"corners.{name}: {error}") from None
     corners = Corners(corners_table["noise"], corners_table["settling"], tuple(headroom), corners_table["nominal"])
 
     network_table = dict(section(table, "network", path))
