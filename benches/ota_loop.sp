@@ -56,6 +56,7 @@ ota_loop: noise, step settling and loop gain of the OTA and its CMFB in the ampl
 .csparam previous_read   = {previous_end - edge/2}
 .csparam open_time       = {sampling + edge/2}
 .csparam p2_time         = {p2_start}
+.csparam dac_time        = {dac_start}
 .csparam read_time       = {sampling + half_period}
 .csparam settled_time    = {sampling + hold}
 .csparam second_p2_time  = {second_p2_start}
@@ -326,6 +327,16 @@ if vbn_kick_down > vbn_kick_up
 end
 echo "vbn_read_mv = $&vbn_read_mv"
 echo "vbn_kick_mv = $&vbn_kick_mv"
+
+* slew time of the rising step
+* The rising step's residue runs from about 0 V to +0.8 V. Half of it, +0.4 V, lies on the slewing
+* part at every corner where the loop's time constant times the slew rate stays under 0.4 V, so
+* the time from the middle of the DAC switches' closing edge to the residue's first rise through
+* +0.4 V scales with the slewing current. predict.py gives the same time from its slew-then-linear
+* model, and check-prediction compares the two.
+meas tran slew_cross when residue = 0.4 rise = 1 from = $&dac_time
+let slew_time_ns = (slew_cross - dac_time)*1e9
+echo "slew_time_ns = $&slew_time_ns"
 
 * residues before each measured step, which must reach -0.8 V and +0.8 V within 20 mV
 meas tran previous_residue find residue at = $&previous_read

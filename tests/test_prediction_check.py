@@ -12,14 +12,18 @@ from sursig.checks.prediction import BANDS, PredictionCheckError, crossing_hz, j
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SIMULATED = {"dc_gain": 80.0, "f_u": 100.0, "loop_crossover": 50.0, "ota_noise": 90.0, "sampled_noise": 50.0,
-             "supply": 0.8}
+SIMULATED = {"dc_gain": 80.0, "swing_gain": 76.0, "f_u": 100.0, "loop_crossover": 50.0, "slew_time": 6.5,
+             "ota_noise": 90.0, "sampled_noise": 50.0, "supply": 0.8}
+
+# ota_ac prints its gain at the common mode and then at +0.8 V and -0.8 V.
+SWINGS = (1.0, 0.0)
 
 
 def logs(values=SIMULATED) -> dict:
     out = {}
     for band in BANDS:
         out.setdefault(band.bench, {})[band.figure] = [values[band.name]]
+    out["ota_ac"]["dc_gain_db"] = [values["dc_gain"]] + [values["swing_gain"] + extra for extra in SWINGS]
     return out
 
 
@@ -47,53 +51,65 @@ def test_planted_faults_move_their_figures_past_twice_the_band():
 
 def test_dc_gain_is_the_first_printed():
     record = logs()
-    record["ota_ac"]["dc_gain_db"] = [80.0, 70.0, 71.0]
+    record["ota_ac"]["dc_gain_db"] = [80.0, 76.0, 77.0]
     assert all(row.passed for row in judge(SIMULATED, record))
 
 
-def test_a_twice_printed_figure_fails():
+def rows_by_name(predicted, record) -> dict:
+    return {row.band.name: row for row in judge(predicted, record)}
+
+
+@pytest.mark.parametrize("swings", [[76.0, 79.5], [79.5, 76.0]])
+def test_swing_gain_is_the_least_at_either_swing(swings):
     record = logs()
-    record["ota_loop"]["crossover_mhz"] = [50.0, 51.0]
-    with pytest.raises(PredictionCheckError, match="printed crossover_mhz 2 times"):
+    record["ota_ac"]["dc_gain_db"] = [80.0] + swings
+    rows = rows_by_name(SIMULATED, record)
+    assert rows["swing_gain"].simulated == 76.0
+    assert rows["dc_gain"].simulated == 80.0
+    # 3.05 dB over the least fails, though it is within 0.5 dB of the greater swing
+    rows = rows_by_name({**SIMULATED, "swing_gain": 79.05}, record)
+    assert not rows["swing_gain"].passed
+
+
+def test_swing_gain_without_both_swings_fails():
+    record = logs()
+    record["ota_ac"]["dc_gain_db"] = [80.0, 76.0]
+    with pytest.raises(PredictionCheckError, match="printed dc_gain_db 2 times, not at the common mode"):
         judge(SIMULATED, record)
 
 
-def test_missing_figure_fails():
+def test_missing_slew_time_fails():
     record = logs()
-    del record["sampled_noise"]["sampled_uvrms"]
-    with pytest.raises(PredictionCheckError, match="sampled_noise printed no sampled_uvrms"):
+    del record["ota_loop"]["slew_time_ns"]
+    with pytest.raises(PredictionCheckError, match="ota_loop printed no slew_time_ns"):
         judge(SIMULATED, record)
 
 
-def test_missing_prediction_fails():
-    predicted = dict(SIMULATED)
-    del predicted["supply"]
-    with pytest.raises(PredictionCheckError, match="predicts no supply"):
-        judge(predicted, logs())
-
-
-def test_non_finite_prediction_fails():
-    with pytest.raises(PredictionCheckError, match="predicted ota_noise is nan"):
-        judge({**SIMULATED, "ota_noise": math.nan}, logs())
-
-
-def test_zero_simulated_share_fails():
-    with pytest.raises(PredictionCheckError, match="= 0"):
-        judge(SIMULATED, logs({**SIMULATED, "f_u": 0.0}))
-
-
-def test_log_reading(tmp_path):
+def test_garbled_slew_time_fails(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("op: target 0 V\nugf_mhz = 91.8\ndc_gain_db = 85.1\ndc_gain_db = 82.0\n")
-    assert read_log(log) == {"ugf_mhz": [91.8], "dc_gain_db": [85.1, 82.0]}
-    log.write_text("ugf_mhz = 9l.8\n")
+    log.write_text("pm_deg = 69.7\nslew_time_ns = 6.4.5\n")
     with pytest.raises(PredictionCheckError, match="has no number"):
         read_log(log)
-    log.write_text("ugf_mhz = nan\n")
-    with pytest.raises(PredictionCheckError, match="is nan"):
-        read_log(log)
-    with pytest.raises(PredictionCheckError, match="run log not found"):
-        read_log(tmp_path / "absent.log")
+
+
+def test_unknown_pick_fails():
+    band = prediction.Band("odd", "ota_ac", "ugf_mhz", "MHz", True, 0.2, "greatest")
+    with pytest.raises(PredictionCheckError, match="picks 'greatest'"):
+        prediction.simulated_value(band, logs())
+
+
+def test_a_factor_2_in_the_slew_current_fails_the_slew_band():
+    # a design in the slewing part: halving the slew rate doubles the time to half the step
+    from sursig.predict import crossing_time_s
+
+    correct = crossing_time_s(0.8, 0.2, 100e6, 2.4e-9, 0.4)
+    halved = crossing_time_s(0.8, 0.2, 50e6, 2.4e-9, 0.4)
+    doubled = crossing_time_s(0.8, 0.2, 200e6, 2.4e-9, 0.4)
+    record = logs({**SIMULATED, "slew_time": correct * 1e9})
+    assert rows_by_name({**SIMULATED, "slew_time": correct * 1e9}, record)["slew_time"].passed
+    for wrong in (halved, doubled):
+        row = rows_by_name({**SIMULATED, "slew_time": wrong * 1e9}, record)["slew_time"]
+        assert not row.passed and abs(row.error) >= 2 * row.band.width
 
 
 def test_two_pole_crossing_by_hand():

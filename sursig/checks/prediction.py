@@ -29,13 +29,20 @@ class Band:
     unit:     str
     relative: bool      # a share of the simulated value, or an amount in its unit
     width:    float
+    pick:     str = "once"
 
 
-# Each band is at most half of the shift that its planted fault makes (design review, M6).
+# How a band takes its simulated value from the figure's printed values.
+PICKS = ("once", "first", "least_after_first")
+
+# Each band is at most half of the shift that its planted fault makes (design review, M6), or of
+# the shift of a factor of 2: 6 dB of gain and 100 % of a slew time in the slewing part.
 BANDS = (
-    Band("dc_gain",        "ota_ac",        "dc_gain_db",      "dB",    False, 3.0),
+    Band("dc_gain",        "ota_ac",        "dc_gain_db",      "dB",    False, 3.0,  "first"),
+    Band("swing_gain",     "ota_ac",        "dc_gain_db",      "dB",    False, 3.0,  "least_after_first"),
     Band("f_u",            "ota_ac",        "ugf_mhz",         "MHz",   True,  0.20),
     Band("loop_crossover", "ota_loop",      "crossover_mhz",   "MHz",   True,  0.12),
+    Band("slew_time",      "ota_loop",      "slew_time_ns",    "ns",    True,  0.20),
     Band("ota_noise",      "ota_loop",      "ota_noise_uvrms", "uVrms", True,  0.25),
     Band("sampled_noise",  "sampled_noise", "sampled_uvrms",   "uVrms", True,  0.10),
     Band("supply",         "ota_ac",        "supply_ma",       "mA",    True,  0.10),
@@ -89,6 +96,8 @@ def predictions(figures) -> dict:
                                       figures.third_pole_hz) / 1e6,
         "loop_crossover": crossing_hz(figures.crossover_hz, figures.second_pole_hz, figures.zero_hz,
                                       figures.third_pole_hz) / 1e6,
+        "swing_gain":     figures.swing_gain_db,
+        "slew_time":      figures.slew_time_s * 1e9,
         "ota_noise":      figures.ota_noise_uvrms,
         "sampled_noise":  figures.sampled_uvrms,
         "supply":         figures.supply_a * 1e3,
@@ -133,8 +142,15 @@ def simulated_value(band: Band, logs: dict) -> float:
     if not values:
         raise PredictionCheckError(f"{band.bench} printed no {band.figure}")
     # ota_ac prints its gain at the common mode first and then at the swings.
-    if band.figure == "dc_gain_db":
+    if band.pick == "first":
         return values[0]
+    if band.pick == "least_after_first":
+        if len(values) < 3:
+            raise PredictionCheckError(f"{band.bench} printed {band.figure} {len(values)} times, not at the "
+                                       f"common mode and at both swings")
+        return min(values[1:])
+    if band.pick != "once":
+        raise PredictionCheckError(f"band {band.name} picks {band.pick!r}, not one of {', '.join(PICKS)}")
     if len(values) != 1:
         raise PredictionCheckError(f"{band.bench} printed {band.figure} {len(values)} times")
     return values[0]
