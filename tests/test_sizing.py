@@ -53,6 +53,25 @@ def test_class_ab_second_stage_needs_only_its_pole(spec):
     assert second_a == pytest.approx(gm / gm_id, rel=1e-9)
 
 
+@pytest.mark.parametrize("c_c_slew, kick", [(2.4e-12, 0.0), (2.68e-12, 0.0), (2.68e-12, 0.23)])
+def test_class_ab_settles_from_the_kick_on_the_settling_corners_miller(spec, c_c_slew, kick):
+    from sursig.sizing.ota import speed_class_ab
+
+    c_c, c_load, c_first, scale = 2.4e-12, 3e-12, 0.2e-12, 1.2
+    tau, pair_a, _ = speed_class_ab(spec, 0.42, c_c, c_load, c_first, c_c_slew, kick, scale)
+    slew = (1 + spec.class_ab.fold_share) * pair_a * scale / c_c_slew
+    window, budget = settling_window_s(spec), spec.budget.dynamic_mv * 1e-3
+    assert dynamic_error_v(window, tau, slew * tau, spec.signal.step_v + kick) <= budget
+
+
+def test_a_higher_miller_and_a_kick_need_a_faster_loop(spec):
+    from sursig.sizing.ota import speed_class_ab
+
+    plain = speed_class_ab(spec, 0.42, 2.4e-12, 3e-12, 0.2e-12)
+    slow = speed_class_ab(spec, 0.42, 2.4e-12, 3e-12, 0.2e-12, 2.68e-12, 0.23)
+    assert slow[0] < plain[0]
+
+
 def test_forms_rank_by_budget_then_aim_then_current():
     from types import SimpleNamespace
 

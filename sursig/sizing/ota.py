@@ -11,7 +11,8 @@ from sursig.cells.network import NetworkParams, mim_capacitance_f
 from sursig.cells.ota import ClassAb, OtaParams
 from sursig.equations import noise as noise_equations
 from sursig.layout import rules
-from sursig.predict import MIM_CA_F_PER_UM2, MIM_DW_UM, Figures, PredictionError, figures, mim_f, width
+from sursig.predict import (MIM_CA_F_PER_UM2, MIM_DW_UM, Figures, PredictionError, dynamic_error_v, figures,
+                            mim_f, width)
 from sursig.gmid.table import TableError
 from sursig.sizing.operating import (BOLTZMANN, OperatingError, channel_conductance_w, density_at, quantity_at,
                                      temperature_k, vgs_of_diode)
@@ -55,16 +56,6 @@ class Design:
 def settling_window_s(spec) -> float:
     clock = spec.clock
     return (clock.period_ns / 2 - clock.dac_delay_ns - clock.decision_ns) * 1e-9
-
-
-def dynamic_error_v(window_s: float, tau_s: float, slew_tau_v: float, step_v: float) -> float:
-    """Error left at the window's end after slewing and then settling linearly, a side."""
-    if step_v <= slew_tau_v:
-        return step_v * math.exp(-window_s / tau_s)
-    slewing = (step_v - slew_tau_v) / slew_tau_v * tau_s
-    if slewing >= window_s:
-        return step_v
-    return slew_tau_v * math.exp(-(window_s - slewing) / tau_s)
 
 
 def required_gain_db(spec, beta: float) -> float:
@@ -119,7 +110,8 @@ def fastest(spec, best, window: float, fold: str) -> tuple[float, float, float]:
     return best[1:]
 
 
-def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple[float, float, float]:
+def speed(spec, beta: float, c_c: float, c_load: float, c_first: float, c_c_slew: float | None = None,
+          kick_v: float = 0.0, pair_scale: float = 1.0) -> tuple[float, float, float]:
     """tau, pair current and second-stage current that settle with the least total current.
 
     A faster loop needs more pair current but less slew. The first stage slews at the smaller of
@@ -127,7 +119,7 @@ def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple
     times that rate on the load and Cc, and the second pole stays pole_ratio above the crossover.
     """
     if spec.class_ab is not None:
-        return speed_class_ab(spec, beta, c_c, c_load, c_first)
+        return speed_class_ab(spec, beta, c_c, c_load, c_first, c_c_slew or c_c, kick_v, pair_scale)
     roles = spec.roles
     fold = spec.currents.fold_share
     window = settling_window_s(spec)
@@ -149,28 +141,33 @@ def speed(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple
     return fastest(spec, best, window, f"currents.fold_share = {fold:g}")
 
 
-def speed_class_ab(spec, beta: float, c_c: float, c_load: float, c_first: float) -> tuple[float, float, float]:
+def speed_class_ab(spec, beta: float, c_c: float, c_load: float, c_first: float, c_c_slew: float | None = None,
+                   kick_v: float = 0.0, pair_scale: float = 1.0) -> tuple[float, float, float]:
     """tau, pair current and quiescent second-stage current of the class-AB form.
 
     The push-pull load follows the first stage, so the second stage needs only the gm of its
     second pole. While the differential output slews, one side's first stage sinks the pair's
     current from Cc and the other sources the top sources' current, so the differential output
-    slews at their sum on Cc and the common mode takes their difference.
+    slews at their sum on Cc and the common mode takes their difference. The slew is taken on
+    c_c_slew, the Miller capacitor at the settling corner, and from the residue's kick against
+    the step, and the pair carries pair_scale times the current that gives tau at the nominal
+    corner, so that it gives tau at the settling corner.
     """
     roles  = spec.roles
     ab     = spec.class_ab
     window = settling_window_s(spec)
+    c_c_slew = c_c_slew or c_c
     budget = spec.budget.dynamic_mv * 1e-3
     gm_id_second = roles["driver"].gm_id + ab.coupling_share * ab.load.gm_id
     best = None
     for index in range(TAU_STEPS):
         tau = window / 40 * (1 + 9 * index / (TAU_STEPS - 1))
         pair_a = c_c / (beta * tau * roles["pair"].gm_id)
-        slew = (1.0 + min(1.0, ab.fold_share)) * pair_a / c_c
-        if dynamic_error_v(window, tau, slew * tau, spec.signal.step_v) > budget:
+        slew = (1.0 + min(1.0, ab.fold_share)) * pair_a * pair_scale / c_c_slew
+        if dynamic_error_v(window, tau, slew * tau, spec.signal.step_v + kick_v) > budget:
             continue
         second_a = second_pole_gm(spec, tau, c_c, c_load, c_first) / gm_id_second
-        total = 2 * pair_a * (1 + ab.fold_share) + 2 * second_a
+        total = 2 * pair_a * pair_scale * (1 + ab.fold_share) + 2 * second_a
         if best is None or total < best[0]:
             best = (total, tau, pair_a, second_a)
     return fastest(spec, best, window, f"class_ab.fold_share = {ab.fold_share:g}")
@@ -358,7 +355,12 @@ def size_at(spec) -> Design:
         c_f_guess = mim_capacitance_f(spec.network.mim_side_um, cs_units(spec, c_in))
         c_load = (spec.network.cload_pf + spec.network.csense_pf) * 1e-12 + c_f_guess * (1 - beta)
         c_first = design.nominal.c_first_f if design else 0.2e-12
-        tau, pair_a, second_a = speed(spec, beta, c_c, c_load, c_first)
+        # The step slews on the Miller capacitor of the settling corner, from the kick that the
+        # last candidate showed there.
+        side = miller_side_um(c_c)
+        c_c_slew = c_c * mim_f(side, side, settling_corner) / mim_f(side, side, nominal)
+        kick = design.corners[settling_corner].kick_v if design else 0.0
+        tau, pair_a, second_a = speed(spec, beta, c_c, c_load, c_first, c_c_slew, kick, pair_scale)
         f_c = 1 / (2 * math.pi * tau)
         pair_a, second_a = pair_a * pair_scale, second_a * second_scale
 

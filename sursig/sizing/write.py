@@ -96,6 +96,38 @@ def figure_rows(design) -> list[list[str]]:
     return rows
 
 
+def step_rows(design) -> list[list[str]]:
+    rows = []
+    for name, corner in design.corners.items():
+        rows.append([name, f"{corner.c_c_f * 1e12:.3f}", f"{corner.step_slew_v_per_s / 1e6:.0f}",
+                     f"{corner.kick_v * 1e3:.0f}", f"{1e9 / (2 * math.pi * corner.crossover_hz):.2f}",
+                     f"{corner.slew_time_s * 1e9:.2f}", f"{corner.step_error_v * 1e3:.3f}"])
+    return rows
+
+
+def paying_text(design) -> list[str]:
+    """Which of the project's own aims pays where they cannot all hold."""
+    spec = design.spec
+    search = getattr(design, "search", [])
+    aim = search[0][0] if search else spec.budget.ota_uvrms
+    noise = design.corners[spec.corners.noise]
+    settling = design.corners[spec.corners.settling]
+    total = math.hypot(noise.ota_noise_uvrms, noise.sampled_uvrms)
+    error_mv = settling.step_error_v * 1e3
+    if noise.ota_noise_uvrms <= aim * 1.001:
+        return paragraph(f"The OTA noise aim of {aim:g} uVrms, the current budget of {spec.budget.current_ma:g} mA "
+                         f"and the dynamic budget of {spec.budget.dynamic_mv:g} mV hold together.")
+    return paragraph(
+        f"The slewing and linear settling of the step are sized at {spec.corners.settling}, where the MiM is high, "
+        f"so that the predicted error at the read is {error_mv:.2f} mV against the {spec.budget.dynamic_mv:g} mV "
+        f"budget. At {search[0][1] * 1e3:.3f} mA the OTA noise aim of {aim:g} uVrms costs more than the "
+        f"{spec.budget.current_ma:g} mA current budget, so the OTA noise pays. Its part is "
+        f"{noise.ota_noise_uvrms:.1f} uVrms at {spec.corners.noise}, {noise.ota_noise_uvrms - aim:.1f} uVrms over "
+        f"the aim, and the total with the sampled part is {total:.1f} uVrms against the "
+        f"{spec.limits.input_noise_uvrms:g} uVrms of the input_noise row. The current is "
+        f"{supply_a(design) * 1e3:.3f} mA for the OTA and bias, within the budget.")
+
+
 def verdict(ok: bool) -> str:
     return "met" if ok else "missed"
 
@@ -122,6 +154,8 @@ def verdicts(design) -> list[list[str]]:
          verdict(total <= spec.limits.input_noise_uvrms)],
         ["Loop crossover", spec.corners.settling, f"{settling.crossover_hz / 1e6:.1f} MHz",
          f"{targets['crossover_hz'] / 1e6:.1f} MHz", verdict(settling.crossover_hz >= 0.98 * targets["crossover_hz"])],
+        ["Slewing and linear settling", spec.corners.settling, f"{settling.step_error_v * 1e3:.2f} mV",
+         f"{spec.budget.dynamic_mv:g} mV", verdict(settling.step_error_v <= spec.budget.dynamic_mv * 1e-3 * 1.001)],
         ["Second pole", spec.corners.settling, f"{settling.second_pole_hz / 1e6:.0f} MHz",
          f"{targets['second_pole_hz'] / 1e6:.0f} MHz", verdict(settling.second_pole_hz >= 0.98 * targets["second_pole_hz"])],
         ["Gain at +-0.4 V", "all", f"{least_gain:.1f} dB", f"{targets['gain_db']:.1f} dB",
@@ -353,8 +387,19 @@ def document(forms) -> str:
         lines += table(["Corner", "Gain (dB)", "At +-0.4 V (dB)", "f_u (MHz)", "beta", "Crossover (MHz)",
                         "p2 (MHz)", "Slew (V/us)", "N1", "N2", "OTA noise (uV)", "Sampled (uV)", "Current (mA)"],
                        figure_rows(each))
+    lines += paragraph(
+        "The step's figures are given below for the chosen form. When the DAC switches close, the summing "
+        "nodes jump and pull the residue against the step through Cf before the OTA answers, by the kick "
+        "in the table. The residue then slews at the differential slew rate, the pair's and the top "
+        "sources' current on Cc, until its error is the slew rate times the loop's time constant, and "
+        "settles linearly from there. The slew time runs from the DAC step until the residue reaches half "
+        "the 0.8 V step, as ota_loop measures it, and the error is what the model leaves at the read at "
+        "the end of the settling window.")
+    lines += table(["Corner", "Cc (pF)", "Slew (V/us)", "Kick (mV)", "tau (ns)", "Slew time (ns)", "Error (mV)"],
+                   step_rows(design))
     lines += ["The chosen form's budgets are judged below at their corners.", ""]
     lines += table(["Budget", "Corner", "Predicted", "Target", "Verdict"], verdicts(design))
+    lines += paying_text(design)
 
     lines += [
         "6. Iterations",
