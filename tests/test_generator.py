@@ -27,6 +27,7 @@ BAD = {
     "ota_class_ab_missing_refresh.toml": r"ota.class_ab: parameter refresh_p is missing",
     "ota_class_ab_small_coupling.toml":  r"couple_p \(cap_mim_m3_1\): w_um = 0.995 is under the 1.0 um minimum side",
     "ota_bias_refresh_garbled.toml":     r"bias.refresh: unknown parameters mirrors",
+    "ota_small_decap.toml":              r"vbn_decap \(cap_mim_m3_1\): w_um = 0.995 is under the 1.0 um minimum side",
 }
 
 

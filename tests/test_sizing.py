@@ -26,6 +26,22 @@ def test_size_regenerates_the_committed_files(tmp_path):
     assert doc.read_text() == (ROOT / "doc" / "sizing.rst").read_text()
 
 
+def test_vbn_decap_holds_the_chosen_capacitance_in_the_class_ab_form_alone():
+    from sursig import params
+    from sursig.cells import ota as ota_cell
+    from sursig.predict import mim_f
+
+    class_ab, _ = params.load(ROOT / "specs" / "ota.toml")
+    class_a, _ = params.load(ROOT / "specs" / "ota_class_a.toml")
+    side = class_ab.vbn_decap_um
+    assert 2.0e-12 <= mim_f(side, side, "tt_27") < mim_f(side + 0.005, side + 0.005, "tt_27")
+    assert mim_f(side - 0.005, side - 0.005, "tt_27") < 2.0e-12
+    assert class_a.vbn_decap_um is None
+    lines = ota_cell.netlist(class_ab).splitlines()
+    assert f"Xvbn_decap vbn vss sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g} m=1" in lines
+    assert not any(line.startswith("Xvbn_decap") for line in ota_cell.netlist(class_a).splitlines())
+
+
 def test_class_ab_slews_at_the_sum_of_both_sides(spec):
     # 0.8 V at the sum of the pair's and the top sources' current: the loop speed the tool picks
     # leaves at most the dynamic budget, and 10 % less pair current at that speed leaves more.

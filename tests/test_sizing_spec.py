@@ -38,6 +38,10 @@ BAD = {
     "stage_cmfb_tail_text.toml":        r"cmfb.tail_share = '1.5' must be a number",
     "stage_cmfb_small_divider.toml":    r"cmfb.divider_side_um = 0.995 must be at least 1",
     "stage_cmfb_switch_short.toml":     r"cmfb.switch_p: .*length 0.345 um is under the 0.35 um minimum",
+    "stage_decoupling_small.toml":      r"decoupling.vbn_decap_pf = 0.099 must be at least 0.1",
+    "stage_decoupling_large.toml":      r"decoupling.vbn_decap_pf = 4.001 must be at most 4",
+    "stage_decoupling_text.toml":       r"decoupling.vbn_decap_pf = '2 pF' must be a number",
+    "stage_decoupling_unknown.toml":    r"decoupling: unknown entries vbn_decap_pff",
 }
 
 
@@ -68,6 +72,16 @@ def test_cmfb_divider_at_the_minimum_side_is_read():
     assert spec.cmfb.tail_share == 1.5
 
 
+@pytest.mark.parametrize("case, value", [("stage_decoupling_at_minimum.toml", 0.1),
+                                         ("stage_decoupling_at_maximum.toml", 4.0)])
+def test_decoupling_at_its_bounds_is_read(case, value):
+    assert stage_spec.load(LIMITS, CASES / case).decoupling.vbn_decap_pf == value
+
+
+def test_choices_without_decoupling_leave_it_out():
+    assert stage_spec.load(LIMITS, CASES / "stage_crossed_corner.toml").decoupling is None
+
+
 def test_choices_without_class_ab_cannot_rank_the_forms(tmp_path, capsys):
     params, doc = tmp_path / "ota.toml", tmp_path / "sizing.rst"
     status = cli.main(["size", "--limits", str(LIMITS), "--choices", str(CASES / "stage_no_class_ab.toml"),
@@ -83,6 +97,7 @@ def test_committed_choices_are_read():
     assert spec.limits.input_noise_uvrms == 120
     assert spec.limits.settling_error_pct == 0.1
     assert spec.corners.noise == "ff_85"
+    assert spec.decoupling.vbn_decap_pf == 2.0
 
 
 def test_limits_row_judging_another_figure_fails(tmp_path):

@@ -44,6 +44,7 @@ class OtaParams:
     miller_w_um:   float
     miller_l_um:   float
     class_ab:      ClassAb | None = None
+    vbn_decap_um:  float | None = None     # side of the square MiM from vbn to vss
 
     @classmethod
     def from_dict(cls, table: dict) -> "OtaParams":
@@ -85,6 +86,8 @@ def devices(p: OtaParams) -> list:
         mos("rstn_out",   "nfet", p.reset_n, "outp",    "p1",   "outn"),
         mos("rstp_out",   "pfet", p.reset_p, "outp",    "p1_b", "outn"),
     ]
+    if p.vbn_decap_um is not None:
+        listed.append(Mim("vbn_decap", "vbn", "vss", p.vbn_decap_um, p.vbn_decap_um))
     if class_ab:
         ab = p.class_ab
         # The coupled node's top plate keeps its small parasitic on the node that divides the signal.

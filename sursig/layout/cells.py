@@ -16,7 +16,8 @@ PAIR_CELL = "ota_input_pair"
 # Rows are listed from the channel outward, each as its left, middle and right group; channel
 # nets from the bottom up. Each side keeps its second stage and capacitors beside its
 # cascodes, next to the middle, so that its first-stage output, fold, coupled and Miller nets
-# stay within that side.
+# stay within that side. vbn's decoupling capacitor takes the middle of the capacitor row,
+# right under the sinks.
 OTA_TOP_ROWS = [
     (["srcp_p", "refp_p", "load_p", "casp_p"], ["rstp_first", "null_bias", "null_source", "rstp_out"],
      ["casp_n", "load_n", "refp_n", "srcp_n"]),
@@ -27,7 +28,7 @@ OTA_BOTTOM_ROWS = [
     (["refn_p", "drv_p", "null_p", "casn_p"], ["rstn_first", "null_mirror", "null_replica", "null_diode", "rstn_out"],
      ["casn_n", "null_n", "drv_n", "refn_n"]),
     (["sink_p"], [], ["sink_n"]),
-    (["cc_p", "couple_p"], [], ["couple_n", "cc_n"]),
+    (["cc_p", "couple_p"], ["vbn_decap"], ["couple_n", "cc_n"]),
 ]
 OTA_CHANNEL = ["vss", "replica", "null_bias", "vbn", "vbnc", "p1e", "p1", "null_gate", "miller_p", "miller_n",
                "fold_p", "fold_n", "first_p", "first_n",
@@ -74,6 +75,8 @@ def without(rows: list, absent: set) -> list:
 
 def ota_library(params: OtaParams, name: str = "ota") -> gdstk.Library:
     top, bottom, channel, local = OTA_TOP_ROWS, OTA_BOTTOM_ROWS, OTA_CHANNEL, OTA_LOCAL_PORTS
+    if params.vbn_decap_um is None:
+        bottom = without(bottom, {"vbn_decap"})
     if params.class_ab is None:
         top, bottom = without(top, CLASS_AB_DEVICES), without(bottom, CLASS_AB_DEVICES)
         channel = [net for net in channel if net not in CLASS_AB_NETS]

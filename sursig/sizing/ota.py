@@ -313,11 +313,14 @@ def build(spec, c_c_f: float, pair_a: float, second_a: float, c_in_f: float) -> 
                            refresh_n=ab.refresh_n, refresh_p=ab.refresh_p, **null_bias)
         refresh = Refresh(mirror=reference_n, diode=Device(ab_w, ab.load.l_um, ab_fingers))
 
+    # vbn's decoupling capacitor at the kit's nominal MiM density; the figures do not count it
+    decap = None if spec.decoupling is None else miller_side_um(spec.decoupling.vbn_decap_pf * 1e-12)
+
     side = miller_side_um(c_c_f)
     ota = OtaParams(tail=tail, pair=pair, sink=sink, cascode_n=cascode_n, cascode_p=cascode_p,
                     source_p=source_p, driver=driver, load=load, null=null,
                     reset_n=spec.resets.reset_n, reset_p=spec.resets.reset_p,
-                    miller_w_um=side, miller_l_um=side, class_ab=class_ab)
+                    miller_w_um=side, miller_l_um=side, class_ab=class_ab, vbn_decap_um=decap)
     bias = BiasParams(reference_n=reference_n, mirror_n=reference_n, diode_p=diode_p, mirror_p=mirror_p,
                       cascode_n=diode_vbnc, cascode_p=diode_vbpc, refresh=refresh)
     units = cs_units(spec, c_in_f)
@@ -490,7 +493,8 @@ def size_forms(spec) -> list[tuple[str, Design]]:
     """
     if spec.class_ab is None:
         raise SizingError("specs/stage.toml has no [class_ab] section, so only the class-A form can be sized")
-    return rank_forms([("class_ab", size(spec)), ("class_a", size(dataclasses.replace(spec, class_ab=None, cmfb=None)))])
+    class_a = dataclasses.replace(spec, class_ab=None, cmfb=None, decoupling=None)
+    return rank_forms([("class_ab", size(spec)), ("class_a", size(class_a))])
 
 
 def rank_forms(forms: list) -> list:

@@ -15,7 +15,9 @@ LIMIT_ROWS   = {
     "stage_current":  ("settle.supply_ma", "max"),
     "ota_dc_gain":    ("ota_ac.dc_gain_db", "min"),
 }
-ROLES = ("pair", "sink", "cascode_n", "cascode_p", "source_p", "driver", "mirror_p")
+ROLES        = ("pair", "sink", "cascode_n", "cascode_p", "source_p", "driver", "mirror_p")
+DECAP_MIN_PF = 0.1
+DECAP_MAX_PF = 4.0
 
 
 class SpecError(ValueError):
@@ -138,19 +140,25 @@ class CmfbChoices:
 
 
 @dataclass(frozen=True)
+class Decoupling:
+    vbn_decap_pf: float         # MiM from the sinks' gate to vss, inside the OTA
+
+
+@dataclass(frozen=True)
 class StageSpec:
-    limits:   Limits
-    clock:    Clock
-    signal:   Signal
-    budget:   Budget
-    corners:  Corners
-    network:  Network
-    roles:    dict
-    currents: Currents
-    margins:  Margins
-    resets:   Resets
-    class_ab: ClassAbChoices | None = None
-    cmfb:     CmfbChoices | None = None
+    limits:     Limits
+    clock:      Clock
+    signal:     Signal
+    budget:     Budget
+    corners:    Corners
+    network:    Network
+    roles:      dict
+    currents:   Currents
+    margins:    Margins
+    resets:     Resets
+    class_ab:   ClassAbChoices | None = None
+    cmfb:       CmfbChoices | None = None
+    decoupling: Decoupling | None = None
 
 
 # ================================================================================================
@@ -232,7 +240,7 @@ def read_choices(path: Path, limits: Limits) -> StageSpec:
     known = ("clock", "signal", "budget", "corners", "network", "roles", "currents", "margins", "resets")
     for name in known:
         section(table, name, path)
-    unknown = sorted(set(table) - set(known) - {"class_ab", "cmfb"})
+    unknown = sorted(set(table) - set(known) - {"class_ab", "cmfb", "decoupling"})
     if unknown:
         raise SpecError(f"{path}: unknown sections {', '.join(unknown)}")
 
@@ -332,8 +340,23 @@ def read_choices(path: Path, limits: Limits) -> StageSpec:
                     device("resets.reset_p", resets_table.get("reset_p"), "pfet"))
     class_ab = read_class_ab(table["class_ab"], path) if "class_ab" in table else None
     cmfb = read_cmfb(table["cmfb"], path) if "cmfb" in table else None
+    decoupling = read_decoupling(table["decoupling"], path) if "decoupling" in table else None
     return StageSpec(limits, clock, signal, budget, corners, network, roles, currents, margins, resets, class_ab,
-                     cmfb)
+                     cmfb, decoupling)
+
+
+# A fold node's swing reaches vbn through the sinks' Cgd and the wiring; a capacitor of a few pF
+# holds it, and more than about 4 pF buys nothing but area.
+def read_decoupling(entry, path: Path) -> Decoupling:
+    if not isinstance(entry, dict):
+        raise SpecError(f"{path}: section [decoupling] must be a table")
+    unknown = sorted(set(entry) - {"vbn_decap_pf"})
+    if unknown:
+        raise SpecError(f"decoupling: unknown entries {', '.join(unknown)}")
+    if "vbn_decap_pf" not in entry:
+        raise SpecError("decoupling.vbn_decap_pf is missing")
+    return Decoupling(number("decoupling.vbn_decap_pf", entry["vbn_decap_pf"], DECAP_MIN_PF, DECAP_MAX_PF,
+                             inclusive_low=True))
 
 
 # The switched-capacitor CMFB: its capacitors, switches and pair are choices; the tool sizes its

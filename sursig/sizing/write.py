@@ -342,7 +342,15 @@ def document(forms) -> str:
             ["Coupling divider at " + spec.corners.nominal, f"{nominal.coupling_share:.3f}"],
             ["First-stage output, devices", f"{nominal.c_first_f * 1e15:.0f} fF"],
         ]
+    if design.ota.vbn_decap_um is not None:
+        decap = design.ota.vbn_decap_um
+        rows.append(["vbn decoupling capacitor", f"{decap:g} um square, {2e-15 * (decap + 0.15) ** 2 * 1e12:.3f} pF"])
     lines += table(["Quantity", "Value"], rows)
+    if design.ota.vbn_decap_um is not None:
+        lines += paragraph(
+            "The vbn decoupling capacitor runs from the sinks' gate to vss beside the sinks, so that a fold "
+            "node's swing in a full-scale step barely moves vbn. Its size is a choice of specs/stage.toml, "
+            "and the predicted figures of section 5 do not count it.")
 
     lines += [
         "4. Devices",
