@@ -227,6 +227,23 @@ def test_strapped_sources_carry_met1_along_each_strip():
         assert piece.area() * DBU * DBU >= rules.MET1_AREA - 1e-9
 
 
+def test_strapped_drains_carry_met1_along_each_strip():
+    plain, _ = mos_cell(NFET, 3.0, 0.5, 4)
+    cell  = gdstk.Cell("strapped")
+    ports = draw_mos(cell, MosParams(NFET, 3.0, 0.5, 4), strap_drains=True)
+    source, drain, diffusion = ports.straps["s"], ports.straps["d"], ports.diffusion
+    added = [box for box in boxes(cell, "met1") if box not in boxes(plain, "met1")]
+    assert len(added) == 2
+    for strip in added:
+        assert strip[3] == drain[3]
+        assert strip[1] - source[3] >= rules.MET1_SPACE - 1e-9
+        cuts = [cut for cut in boxes(cell, "mcon") if encloses(strip, cut, rules.MET1_ENCLOSE_MCON)
+                and cut[3] <= diffusion[3]]
+        assert len(cuts) >= 5
+    for piece in region(cell, "met1").each():
+        assert piece.area() * DBU * DBU >= rules.MET1_AREA - 1e-9
+
+
 def test_only_the_row_beside_the_diffusion_is_strapped():
     params = MosParams(NFET, 1.0, 0.15, 2)
     plan = Plan(params, above=[Row("a", False, (0, 2)), Row("b", False, (1,))], below=[])

@@ -110,12 +110,13 @@ class Column:
 # Blocks
 # ================================================================================================
 
-def mos_block(assembly: Assembly, device: Mos, supplies: tuple, local_ports: tuple) -> Block:
+def mos_block(assembly: Assembly, device: Mos, supplies: tuple, local_ports: tuple, strapped: tuple = ()) -> Block:
     kind = "nfet_01v8_lvt" if device.kind == "nfet" else "pfet_01v8_lvt"
     cell = assembly.library.new_cell(f"{assembly.name}_{device.name}")
     own_supply = supplies[1] if device.kind == "nfet" else supplies[0]
     carries = device.source in (own_supply, *local_ports)
-    ports = draw_mos(cell, MosParams(kind, device.w_um, device.l_um, device.fingers), strap_sources=carries)
+    ports = draw_mos(cell, MosParams(kind, device.w_um, device.l_um, device.fingers),
+                     strap_sources=carries or device.source in strapped, strap_drains=device.drain in strapped)
     terminals = [(device.drain, ports.straps["d"], "met1"), (device.gate, ports.straps["g"], "met1")]
     nwell = [ports.nwell] if ports.nwell else []
     return Block(device.name, cell, ports.bbox, terminals, nwell, device.kind == "pfet",
@@ -518,16 +519,18 @@ def rail_via_spots(strap: Rect, crossing: list) -> list:
 # ================================================================================================
 
 def build(name: str, devices: list, top_rows: list, bottom_rows: list, net_order: list, ports: list,
-          pair: tuple | None = None, supplies: tuple = ("vdd", "vss"), local_ports: tuple = ()) -> gdstk.Library:
+          pair: tuple | None = None, supplies: tuple = ("vdd", "vss"), local_ports: tuple = (),
+          strapped: tuple = ()) -> gdstk.Library:
     """Rows named by device, listed from the channel outward; nets bottom to top in the channel.
 
     Each row is a left, a middle and a right group of devices or capacitors. A local port is
-    labelled on its one terminal, without a trunk.
+    labelled on its one terminal, without a trunk. A device's drain or source on a strapped net
+    carries met1 along its strips.
     """
     tracks = None
     for _ in range(PASSES):
         assembly, terminals, taps, channel = lay_out(name, devices, top_rows, bottom_rows, pair, supplies,
-                                                     local_ports, tracks, net_order)
+                                                     local_ports, tracks, net_order, strapped)
         aims = targets(terminals, supplies)
         if tracks is None:
             spans = {}
@@ -578,7 +581,7 @@ def channel_order(name: str, net_order: list, spans: dict, supplies: tuple) -> l
 
 
 def lay_out(name: str, devices: list, top_rows: list, bottom_rows: list, pair: tuple | None, supplies: tuple,
-            local_ports: tuple, tracks: dict | None, net_order: list) -> tuple:
+            local_ports: tuple, tracks: dict | None, net_order: list, strapped: tuple = ()) -> tuple:
     """Blocks and rows around a channel of the given tracks; the terminals that need columns."""
     assembly = Assembly(name)
     by_name = {device.name: device for device in devices}
@@ -596,7 +599,7 @@ def lay_out(name: str, devices: list, top_rows: list, bottom_rows: list, pair: t
                         blocks.append(pair_block(assembly, pair[0], a, b, supplies[1], supplies[0]))
                         used.update((pair[1], pair[2]))
                     elif isinstance(by_name.get(entry), Mos):
-                        blocks.append(mos_block(assembly, by_name[entry], supplies, local_ports))
+                        blocks.append(mos_block(assembly, by_name[entry], supplies, local_ports, strapped))
                         used.add(entry)
                     elif isinstance(by_name.get(entry), Mim):
                         blocks.append(cap_block(assembly, by_name[entry], index == 2))

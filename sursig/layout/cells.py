@@ -41,6 +41,10 @@ CLASS_AB_DEVICES = {"refn_p", "refn_n", "refp_p", "refp_n", "couple_p", "couple_
 CLASS_AB_NETS    = {"coupled_p", "coupled_n", "vbab", "p1e", "p1e_b", "return_p", "return_n", "null_gate", "replica",
                     "null_bias"}
 
+# The li1 of a wide device's strips is hundreds of ohms, which on the Miller and first-stage nets
+# stretches the loop's settling, so drains and sources on those nets carry met1 along the strips.
+OTA_STRAPPED = ("miller_p", "miller_n", "first_p", "first_n")
+
 # Each side's second-stage return is labelled on its driver's source, beside the device.
 OTA_LOCAL_PORTS = ("return_p", "return_n")
 
@@ -82,7 +86,7 @@ def ota_library(params: OtaParams, name: str = "ota") -> gdstk.Library:
         channel = [net for net in channel if net not in CLASS_AB_NETS]
         local = ()
     return build(name, ota_cell.devices(params), top, bottom, channel, ota_cell.ports(params),
-                 pair=(PAIR_CELL, "pair_p", "pair_n"), local_ports=local)
+                 pair=(PAIR_CELL, "pair_p", "pair_n"), local_ports=local, strapped=OTA_STRAPPED)
 
 
 def bias_library(params: BiasParams) -> gdstk.Library:

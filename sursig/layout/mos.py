@@ -364,19 +364,21 @@ def cuts_along_strip(box: Rect, strap: tuple, upward: bool) -> list[Rect]:
 # ================================================================================================
 
 def draw_mos(cell: gdstk.Cell, params: MosParams, origin: tuple[float, float] = (0.0, 0.0),
-             strap_sources: bool = False) -> MosPorts:
+             strap_sources: bool = False, strap_drains: bool = False) -> MosPorts:
     """One transistor with its fingers in one diffusion whose lower left corner is at origin.
 
     Sources are the even strips counted from the left and meet the strap below the diffusion;
     drains meet the strap above it, and the gate strap lies above the drain strap. With
-    strap_sources, met1 runs along each source strip as well.
+    strap_sources, met1 runs along each source strip as well, and with strap_drains along each
+    drain strip.
     """
     strips = range(params.fingers + 1)
     plan   = Plan(params,
                   above=[Row("d", False, tuple(s for s in strips if s % 2)),
                          Row("g", True, tuple(range(params.fingers)))],
                   below=[Row("s", False, tuple(s for s in strips if s % 2 == 0))])
-    straps, bbox, diffusion, nwell = draw(cell, plan, origin, ("s",) if strap_sources else ())
+    strapped = (("s",) if strap_sources else ()) + (("d",) if strap_drains else ())
+    straps, bbox, diffusion, nwell = draw(cell, plan, origin, strapped)
     return MosPorts(straps, bbox, diffusion, nwell)
 
 
