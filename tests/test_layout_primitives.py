@@ -244,6 +244,13 @@ def test_strapped_drains_carry_met1_along_each_strip():
         assert piece.area() * DBU * DBU >= rules.MET1_AREA - 1e-9
 
 
+@pytest.mark.parametrize("space", [0.0, 0.6])
+def test_gate_space_moves_the_gate_strap_from_the_drain_strap(space):
+    ports = draw_mos(gdstk.Cell("quiet"), MosParams(NFET, 1.825, 1.0, 4), gate_space=space)
+    gap = ports.straps["g"][1] - ports.straps["d"][3]
+    assert gap == pytest.approx(rules.MET1_SPACE + space, abs=0.006)
+
+
 def test_only_the_row_beside_the_diffusion_is_strapped():
     params = MosParams(NFET, 1.0, 0.15, 2)
     plan = Plan(params, above=[Row("a", False, (0, 2)), Row("b", False, (1,))], below=[])

@@ -40,6 +40,7 @@ STRAP_REACH     = DEVICE_GAP / 2 - 0.3
 MIN_TRUNK       = 2.0
 SHORT_BLOCK     = 4.0       # a block this much shorter than its row gets its own tap
 PASSES          = 8
+QUIET_GAP       = 0.6       # more between a quiet gate's strap and its drain strap
 
 # The metal pair that a column's via joins at a terminal of each layer.
 COLUMN_VIA = {"met1": ("met1", "met2"), "met3": ("met2", "met3"), "met4": ("met2", "met4")}
@@ -110,13 +111,15 @@ class Column:
 # Blocks
 # ================================================================================================
 
-def mos_block(assembly: Assembly, device: Mos, supplies: tuple, local_ports: tuple, strapped: tuple = ()) -> Block:
+def mos_block(assembly: Assembly, device: Mos, supplies: tuple, local_ports: tuple, strapped: tuple = (),
+              quiet: tuple = ()) -> Block:
     kind = "nfet_01v8_lvt" if device.kind == "nfet" else "pfet_01v8_lvt"
     cell = assembly.library.new_cell(f"{assembly.name}_{device.name}")
     own_supply = supplies[1] if device.kind == "nfet" else supplies[0]
     carries = device.source in (own_supply, *local_ports)
     ports = draw_mos(cell, MosParams(kind, device.w_um, device.l_um, device.fingers),
-                     strap_sources=carries or device.source in strapped, strap_drains=device.drain in strapped)
+                     strap_sources=carries or device.source in strapped, strap_drains=device.drain in strapped,
+                     gate_space=QUIET_GAP if device.gate in quiet else 0.0)
     terminals = [(device.drain, ports.straps["d"], "met1"), (device.gate, ports.straps["g"], "met1")]
     nwell = [ports.nwell] if ports.nwell else []
     return Block(device.name, cell, ports.bbox, terminals, nwell, device.kind == "pfet",
@@ -520,17 +523,18 @@ def rail_via_spots(strap: Rect, crossing: list) -> list:
 
 def build(name: str, devices: list, top_rows: list, bottom_rows: list, net_order: list, ports: list,
           pair: tuple | None = None, supplies: tuple = ("vdd", "vss"), local_ports: tuple = (),
-          strapped: tuple = ()) -> gdstk.Library:
+          strapped: tuple = (), quiet: tuple = ()) -> gdstk.Library:
     """Rows named by device, listed from the channel outward; nets bottom to top in the channel.
 
     Each row is a left, a middle and a right group of devices or capacitors. A local port is
     labelled on its one terminal, without a trunk. A device's drain or source on a strapped net
-    carries met1 along its strips.
+    carries met1 along its strips, and a device whose gate is on a quiet net keeps its gate strap
+    further from its drain strap.
     """
     tracks = None
     for _ in range(PASSES):
         assembly, terminals, taps, channel = lay_out(name, devices, top_rows, bottom_rows, pair, supplies,
-                                                     local_ports, tracks, net_order, strapped)
+                                                     local_ports, tracks, net_order, strapped, quiet)
         aims = targets(terminals, supplies)
         if tracks is None:
             spans = {}
@@ -581,7 +585,8 @@ def channel_order(name: str, net_order: list, spans: dict, supplies: tuple) -> l
 
 
 def lay_out(name: str, devices: list, top_rows: list, bottom_rows: list, pair: tuple | None, supplies: tuple,
-            local_ports: tuple, tracks: dict | None, net_order: list, strapped: tuple = ()) -> tuple:
+            local_ports: tuple, tracks: dict | None, net_order: list, strapped: tuple = (),
+            quiet: tuple = ()) -> tuple:
     """Blocks and rows around a channel of the given tracks; the terminals that need columns."""
     assembly = Assembly(name)
     by_name = {device.name: device for device in devices}
@@ -599,7 +604,7 @@ def lay_out(name: str, devices: list, top_rows: list, bottom_rows: list, pair: t
                         blocks.append(pair_block(assembly, pair[0], a, b, supplies[1], supplies[0]))
                         used.update((pair[1], pair[2]))
                     elif isinstance(by_name.get(entry), Mos):
-                        blocks.append(mos_block(assembly, by_name[entry], supplies, local_ports, strapped))
+                        blocks.append(mos_block(assembly, by_name[entry], supplies, local_ports, strapped, quiet))
                         used.add(entry)
                     elif isinstance(by_name.get(entry), Mim):
                         blocks.append(cap_block(assembly, by_name[entry], index == 2))

@@ -45,6 +45,10 @@ CLASS_AB_NETS    = {"coupled_p", "coupled_n", "vbab", "p1e", "p1e_b", "return_p"
 # stretches the loop's settling, so drains and sources on those nets carry met1 along the strips.
 OTA_STRAPPED = ("miller_p", "miller_n", "first_p", "first_n")
 
+# Most of the coupling from a fold node to vbn lies between the sinks' drain and gate straps,
+# so devices on vbn keep their gate strap further from the drain strap.
+OTA_QUIET    = ("vbn",)
+
 # Each side's second-stage return is labelled on its driver's source, beside the device.
 OTA_LOCAL_PORTS = ("return_p", "return_n")
 
@@ -86,7 +90,8 @@ def ota_library(params: OtaParams, name: str = "ota") -> gdstk.Library:
         channel = [net for net in channel if net not in CLASS_AB_NETS]
         local = ()
     return build(name, ota_cell.devices(params), top, bottom, channel, ota_cell.ports(params),
-                 pair=(PAIR_CELL, "pair_p", "pair_n"), local_ports=local, strapped=OTA_STRAPPED)
+                 pair=(PAIR_CELL, "pair_p", "pair_n"), local_ports=local, strapped=OTA_STRAPPED,
+                 quiet=OTA_QUIET)
 
 
 def bias_library(params: BiasParams) -> gdstk.Library:

@@ -98,6 +98,7 @@ class Row:
     name:    str
     gate:    bool
     members: tuple              # strip indices for a source or drain row, finger indices for a gate row
+    space:   float = 0.0        # more than the least spacing to the row inside it
 
 
 @dataclass(frozen=True)
@@ -140,7 +141,7 @@ def row_spans(plan: Plan, rows: list, upward: bool, shared: bool) -> dict:
     for index, row in enumerate(rows):
         start = gate_clearance(plan, shared) if row.gate else 0.0
         if index:
-            start = max(start, reach + ROW_SPACE)
+            start = max(start, rules.snap_up(reach + ROW_SPACE + row.space))
         reach = start + ROW_HEIGHT
         if upward:
             spans[row.name] = (plan.params.w_um + start, plan.params.w_um + reach)
@@ -364,18 +365,18 @@ def cuts_along_strip(box: Rect, strap: tuple, upward: bool) -> list[Rect]:
 # ================================================================================================
 
 def draw_mos(cell: gdstk.Cell, params: MosParams, origin: tuple[float, float] = (0.0, 0.0),
-             strap_sources: bool = False, strap_drains: bool = False) -> MosPorts:
+             strap_sources: bool = False, strap_drains: bool = False, gate_space: float = 0.0) -> MosPorts:
     """One transistor with its fingers in one diffusion whose lower left corner is at origin.
 
     Sources are the even strips counted from the left and meet the strap below the diffusion;
     drains meet the strap above it, and the gate strap lies above the drain strap. With
     strap_sources, met1 runs along each source strip as well, and with strap_drains along each
-    drain strip.
+    drain strip. gate_space widens the gap between the drain strap and the gate strap.
     """
     strips = range(params.fingers + 1)
     plan   = Plan(params,
                   above=[Row("d", False, tuple(s for s in strips if s % 2)),
-                         Row("g", True, tuple(range(params.fingers)))],
+                         Row("g", True, tuple(range(params.fingers)), gate_space)],
                   below=[Row("s", False, tuple(s for s in strips if s % 2 == 0))])
     strapped = (("s",) if strap_sources else ()) + (("d",) if strap_drains else ())
     straps, bbox, diffusion, nwell = draw(cell, plan, origin, strapped)
