@@ -49,6 +49,7 @@ The table lists where each part lives.
 |-----------------|-----------------------------------------------------------------------------|
 | specs/          | the designer's choices (stage.toml) and the sized OTA, bias, CMFB and network (ota.toml and ota_class_a.toml, generated) |
 | data/gmid/      | generated gm/ID tables, committed with the command that made them           |
+| data/parasitics/ | the OTA's wiring resistors per net at an earlier commit, generated          |
 | sursig/cells/   | the cells' devices and netlist writers                                      |
 | sursig/layout/  | the drawing primitives, their rules, and the row-and-channel assembler      |
 | sursig/sizing/  | the sizing tool: the specification, operating points from the tables, the sizing steps |
