@@ -8,7 +8,8 @@ This table holds the findings of the design review of the plan (R1 to R13), the 
 second review of the plan (S1 and S2), the findings of the first build's review (M and N
 rows, numbered as in that review), the cases of the class-AB plan's review (C1 to C3), the
 findings of one reviewer's read of the class-AB OTA (V1 to V8), the findings of one reviewer's
-read of the CMFB (W1 to W7), and the findings made while building the cells (B1 onward).
+read of the CMFB (W1 to W7), the findings of the review of the drawn OTA and CMFB (P1 to P8)
+and of its changed plan (Q1 to Q5), and the findings made while building the cells (B1 onward).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row whose part is not built yet names the open item in signoff/pending
 that stands for it.
@@ -538,9 +539,10 @@ that stands for it.
        second-stage current at the read is 142 and 171 uA, and the step error is 1.53 mV against
        0.69 mV on the schematic.
      - high
-     - Not fixed. The channel's single stack of trunks cannot keep every neighbour pair on one
-       side; the OTA's floorplan needs mirrored halves or a quiet trunk between a side's
-       high-impedance nets and the other side's output.
+     - Not fixed, and not the cause of the step error (P4): removing the first_n to outp and
+       first_p to outn couplings from a copy of the extraction moved tt_27 from 1.53 to 1.51 mV.
+       The error was vbn's recovery (P1). The channel's single stack of trunks still cannot keep
+       every neighbour pair on one side.
      - signoff run signoff/mdac.toml (ota_loop reset_first_mv, refresh_offset_mv, second_p_ua,
        second_n_ua). Open: ``sursig:sizing:ota_loop_step``.
    * - W1
@@ -698,3 +700,136 @@ that stands for it.
        beside step_error_mv. The mismatch run of ota_loop is in doc/study.rst section 3.6, and
        the real CMFB and sampler replace the bench's elements when they are built.
      - ota_loop in both runs. Open: ``sursig:sizing:ota_loop_step``.
+   * - P1
+     - During a full-scale step one side's NMOS cascode turns off and its fold node rises about
+       600 mV for 10 ns. The swing reaches vbn through the sinks' Cgd and 6.9 fF a side of drawn
+       coupling, and vbn, recovering with a 7 to 8 ns time constant, was still 1.9 mV off at the
+       read. Its common-mode motion became 1.5 mV of differential error at the 27 C and -40 C
+       corners after extraction.
+     - high
+     - The OTA has a 2 pF MiM from vbn to vss under the sinks ([decoupling] of specs/stage.toml),
+       and the devices on vbn keep their gate strap 0.6 um further from their drain strap, which
+       took the fold-to-vbn coupling from 12.0 to 8.6 fF. Most of what remains is the sinks' own
+       gate poly beside their drain. vbn's offset at the read fell from 1.42 to 0.55 mV at tt_27,
+       1.47 to 0.44 mV at tt_85 and 1.90 to 0.43 mV at ff_85_rchigh, and its kick from 8.4 to
+       2.7 mV at tt_27 (ota_loop's vbn_read_mv and vbn_kick_mv, signoff sim on the extracted
+       netlists). A bias branch of the sinks' own, tried on a copy of the extraction, made tt_27
+       worse (1.61 against 1.40 mV), because the CMFB's tail on the same vbn offsets part of the
+       common-mode motion, so vbn stays one node (doc/study.rst section 3.8, attempt 1).
+     - ota_loop in signoff/mdac.toml and signoff/mdac_pvt.toml (vbn_read_mv, vbn_kick_mv,
+       doc/corners.rst); tests/test_ota_loop_bench.py and tests/test_sizing_spec.py. Open:
+       ``sursig:sizing:ota_loop_step_peak``.
+   * - P2
+     - At 85 C the read at 25 ns fell where the loop's overshoot cancelled the vbn tail, so a
+       point read showed 0.11 to 0.19 mV while the error after the read reached 0.72 to 0.95 mV.
+     - high
+     - ota_loop holds both measured p2 phases to 100 ns after the sampling instant, and the
+       project's aim row ota_loop_step_peak holds step_peak_mv, the largest error from the read to
+       that instant, at 1.0 mV beside the point row. With vbn held, the overshoot after the slew
+       is no longer cancelled: at ff_85_rchigh it reaches about 5 mV with the nulling devices as
+       sized. A nulling ratio of 4.3 brought every corner tried under 1.0 mV, but the nulling
+       resistance's prediction then misses check-prediction's crossover band (row P3 and
+       doc/study.rst section 3.8).
+     - ota_loop_step_peak in signoff/stage.toml, doc/corners.rst (step peak column). Open:
+       ``sursig:sizing:ota_loop_step_peak``.
+   * - P3
+     - At ff_85_rchigh the MiM is 11.5 % high and the slew slowest, and the tool sized slewing at
+       ss_85 with the nominal MiM, so the read fell on the linear approach with 4.05 mV.
+     - high
+     - The tool reads a corner's passives from its name (ff_85_rchigh takes ff_85's devices and
+       the MiM high) and slews and settles at ff_85_rchigh, with the step's kick counted. The
+       Miller capacitor fell from 2.32 to 1.92 pF and the OTA noise part rose to 103.9 uVrms by
+       the tool's count at ff_85, where the noise aim pays (doc/sizing.rst). Met1 runs along the
+       drain and source strips of every device on miller_p/n and first_p/n, which left 65 ohm on
+       miller_p/n and 116 and 398 ohm on first_p/n between their farthest terminals, against 204,
+       340 and 728 ohm. The nulling devices are not yet tuned with that resistance counted: the
+       tool's nulling resistance reads about 50 % high at tt_27 (1180 against 784 ohm in
+       ngspice), because the single-finger replica and twin, 1.48 and 2.5 um wide, sit 11 and
+       8 mV above the tables' VGS of 5 um devices.
+     - check-prediction (slew_time band, tests/test_prediction_check.py and
+       tests/test_predict_step.py); ota_loop at ff_85_rchigh in signoff/mdac_pvt.toml. Open:
+       ``sursig:sizing:ota_loop_step_peak`` and ``sursig:sizing:null_prediction``.
+   * - P4
+     - Row B23 named first_n's trunk beside outp as the extracted penalty, but removing that
+       coupling changed tt_27 only from 1.53 to 1.51 mV.
+     - low
+     - B23 is corrected: the asymmetry is real but is not the cause of the step error, which was
+       vbn's recovery (P1).
+     - The review's copies of the extraction; B23.
+   * - P5
+     - The flip-around and DAC gates had 65 and 187 ohm at 0.35 and 1.15 V, so the common mode's
+       motion through Cf and Cs dropped unequal voltages on them.
+     - medium
+     - ota_loop's gates are an nfet of 8 um x 2 and a pfet of 22 um x 4, 82 and 85 ohm at 0.35
+       and 1.15 V at tt_27. The sampler's gates must be balanced the same way.
+     - tests/test_network_gates.py; ota_loop. Open: ``sursig:cells:*`` (sampler).
+   * - P6
+     - CI with the OTA, bias and CMFB alone took 34 min wall and 84 CPU-min on 8 cores. pytest
+       ran its 576 tests in one process in 18 min, ota_ac ran without KLU, and 21,651 of the
+       OTA's 27,825 wiring resistors sat on vdd and vss.
+     - high
+     - pytest runs in one worker process a core (pytest-xdist), each test in a folder of its own,
+       and its decks read a copy of the kit's library with only the lvt fets (sursig/kit.py),
+       which ngspice reads in 0.3 s against 10 s. ota_ac and sampled_noise's operating point use
+       KLU. The supplies are drawn as rails and one strap a side with spaced contacts, and the
+       OTA's extraction holds 7,870 wiring resistors (doc/parasitics.rst section 8). Each bench
+       prints its run's CPU time, and CI prints pytest's time, each check's time and each bench
+       run's CPU time. The OTA-level benches stay in CI until the stage's benches hold their rows.
+     - .ci/run's time table (sursig/views/ci_time.py, tests/test_ci_time_view.py,
+       tests/test_run_cpu.py, tests/test_kit.py); README section 4.
+   * - P7
+     - sursig size took 309 s on an idle core, 98 % of it in 708,674 scalar lookups.
+     - medium
+     - The lookup answers arrays of points from one stencil and steps whole arrays of
+       bisections, and solve keeps repeated points. make size took 13.4 to 27 s on one core with
+       byte-identical outputs, and the test that regenerates the sized files 11.6 s.
+     - tests/test_gmid_table.py (array against scalar calls), tests/test_operating.py,
+       tests/test_sizing.py::test_size_regenerates_the_committed_files.
+   * - P8
+     - 24 random one-token mutants of sursig/predict.py passed check-prediction 9 times, five of
+       them changing figures it did not compare.
+     - medium
+     - check-prediction also holds the least gain at +-0.4 V (3 dB) and the tt_27 slew time
+       (20 %). Hand mutants of the nine surviving kinds: c_load dropped from the second pole, the
+       nulling resistance doubled and a gmbs term in cascode() are caught; the zero's sign and a
+       pi for 2 pi in the zero, both swing-gain changes (within 1.1 dB), 1 ohm added in
+       cascode() and a dataclass default still pass. The loop's phase margin is not compared,
+       because the nulling resistance's prediction misses (P3).
+     - tests/test_prediction_check.py. Open: ``sursig:sizing:null_prediction``.
+   * - Q1
+     - Section 2.1 ended p2 at the read, so the envelope from the read to the end of p2 was a
+       single point.
+     - high
+     - ota_loop holds its measured p2 phases to 100 ns after the sampling instant; the settle
+       bench will do the same.
+     - ota_loop (step_peak_mv). Open: ``sursig:cells:*`` (settle).
+   * - Q2
+     - Ideal balanced switches or an ideal common-mode loop in ota_loop could pass the unrepaired
+       OTA.
+     - high
+     - ota_loop keeps kit transmission gates and the drawn cmfb cell, and prints vbn_read_mv,
+       which the decap brought from 1.42 to 0.55 mV at tt_27.
+     - ota_loop in signoff/mdac.toml.
+   * - Q3
+     - At measured rates the whole stage's CI is at least 143 CPU-min.
+     - high
+     - CI now prints every bench run's CPU time. The OTA-level run is given in README section 4;
+       the stage's benches are not built yet, so the whole stage's CPU is not measured.
+     - .ci/run. Open: ``sursig:cells:*``.
+   * - Q4
+     - 0.9 mV at the slow MiM-high corner needs about 30 % more slew, which costs noise or
+       current, and section 2.5 called the 95 uV aim met where 97.7 uV was measured.
+     - high
+     - The tool solves slew at ff_85_rchigh, noise at ff_85 and current together, and names the
+       aim that pays in doc/sizing.rst: the OTA noise part of 103.9 uVrms at ff_85 by the tool's
+       count, 8.9 uVrms over the 95 uVrms aim, at 0.820 mA for the OTA and bias.
+     - doc/sizing.rst section 2; tests/test_sizing.py. Open: ``sursig:sizing:ota_loop_noise``.
+   * - Q5
+     - A slew time predicted at the slow corner and checked at tt_27 differs by 49 % for a correct
+       design.
+     - medium
+     - predict.py gives the slew time at tt_27 and at ff_85_rchigh, and check-prediction holds
+       the tt_27 figure to ota_loop's slew_time_ns on the schematic within 20 %: 5.37 ns
+       predicted against 5.91 ns. At ff_85_rchigh the model reads 20 % fast (6.19 against
+       7.74 ns on the schematic).
+     - check-prediction; tests/test_prediction_check.py.
