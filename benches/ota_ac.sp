@@ -47,7 +47,8 @@ cloadp  outp   0  {load}
 cloadn  outn   0  {load}
 
 * solver
-.options klu
+* Keep Sparse. With KLU the operating point at tt_27 on the drawn OTA, reached only by the
+* transient op after gmin and source stepping failed, sat 0.67 V off the servo's -0.8 V target.
 
 .control
 set num_threads = 1

@@ -770,8 +770,10 @@ that stands for it.
      - high
      - pytest runs in one worker process a core (pytest-xdist), each test in a folder of its own,
        and its decks read a copy of the kit's library with only the lvt fets (sursig/kit.py),
-       which ngspice reads in 0.3 s against 10 s. ota_ac and sampled_noise's operating point use
-       KLU. The supplies are drawn as rails and one strap a side with spaced contacts, and the
+       which ngspice reads in 0.3 s against 10 s. sampled_noise's operating point uses KLU.
+       ota_ac stays on Sparse: with KLU its operating point at tt_27 on the final OTA sat 0.67 V
+       off the servo's target after gmin and source stepping failed, which its op check caught,
+       and Sparse took 243 CPU-s there. The supplies are drawn as rails and one strap a side with spaced contacts, and the
        OTA's extraction holds 7,870 wiring resistors (doc/parasitics.rst section 8). Each bench
        prints its run's CPU time, and CI prints pytest's time, each check's time and each bench
        run's CPU time. The OTA-level benches stay in CI until the stage's benches hold their rows.

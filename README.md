@@ -61,3 +61,17 @@ The table lists where each part lives.
 | signoff/        | the run configurations, the locked limits and the pending list              |
 | doc/            | the design-review table, the corner figures and the sizing study            |
 | tests/          | pytest; tests/cases holds generator inputs, tests/faults the planted faults |
+
+## 4. CI time
+
+CI runs on the developer's machine, which has 8 cores here and may have 2. The plan budgets
+100 CPU-min for the whole stage and 20 min of wall time on 8 cores, of which builds and pytest
+take 8 CPU-min (architecture section 8). `.ci/run` prints pytest's time, each signoff check's
+time and the CPU time of each bench run at each corner, which each bench prints from the
+kernel's count for its ngspice process (benches/run_cpu.py), and the CPU time of the whole run.
+Nothing gates on time.
+
+The table gives the figures before and after the repairs of CI's time, each from a clean clone
+of main with an empty HOME on this 8-core machine.
+
+CI_TABLE
