@@ -637,3 +637,96 @@ the first seven periods after the ramp, because the sense node starts at 0 V and
 common mode until the refresh capacitors bring it to the outputs, and the residue is valid from
 the 13th period. Its last read, a +0.8 V step after a -0.8 V residue, was 0.79952 and 0.79964 V
 at ss_m40 and ff_85.
+
+3.8 Settling after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review of the drawn OTA (design review P1 to P5) traced the extracted step error to the sinks'
+bias, vbn, which the fold nodes kick during the step, to a read that at 85 C fell on a zero
+crossing of the loop's overshoot, and to the slowest slew at ff_85_rchigh. ota_loop now holds
+its p2 phases to 100 ns after the sampling instant and prints step_peak_mv, the largest error
+from the read to that instant, vbn_read_mv, vbn's offset at the read from its value at 100 ns,
+and slew_time_ns. The project's own aim holds step_peak_mv at 1.0 mV.
+
+The attempts below were run on copies of the extracted netlists, each edit made by hand in a copy
+of ota_loop's run folder. Attempts 1 to 9 used the OTA of commit b0211d7 with each supply's
+wiring merged into one node, which moved tt_27's step error from 1.53 to 1.41 mV and
+ff_85_rchigh's from 4.05 to 3.04 mV. The figure is step_peak_mv unless a step error is named.
+
+1. A bias branch of the sinks' own, with a second 10 uA diode for the CMFB's tail and the
+   nulling bias, gave 1.61 mV at tt_27 against 1.40 mV. The CMFB's tail on the same vbn partly
+   offsets the common-mode motion, so vbn stays one node.
+2. A capacitor from vbn to vss of 1, 2 and 4 pF gave 0.64, 0.57 and 0.59 mV at tt_27, and vbn's
+   offset at the read fell from -1.75 to -0.78 mV at 2 pF. A cap_mim_m3_1 of 31.6 um square gave
+   the same as an ideal 2 pF. At tt_85 it gave 1.99 mV against 0.90 mV, because the loop's own
+   overshoot after the slew, 3.6 mV, was no longer cancelled by vbn's recovery.
+3. The reference diode at twice and four times its current gave 0.96 and 0.58 mV at tt_27, for
+   10 and 30 uA more supply, which takes tt_85 over the 0.87 mA aim.
+4. An ideal unity buffer on vbn gave 1.04 mV at tt_27.
+5. A diode-connected nfet from each fold node to vss as a clamp kept the operating point but
+   drove the output common mode 71 mV off in the step and left 22 mV of overshoot.
+6. Removing the fold-to-vbn coupling capacitors of the extraction gave 0.87 mV at tt_27 and
+   0.63 mV at tt_85.
+7. Flip-around and DAC gates balanced to 82 and 85 ohm at 0.35 and 1.15 V (nfet 8 um x 2, pfet
+   22 um x 4) gave 0.85 mV at tt_27 and 0.55 mV at tt_85, and with 2 pF on vbn 0.62 and 2.38 mV.
+8. Shorting the wire resistance of miller_p/n, first_p/n and null_gate gave 0.87 mV at
+   ff_85_rchigh against 2.97 mV, but 1.52 and 1.18 mV at tt_27 and tt_85.
+9. Nulling devices 30 % narrower with 2 pF and the short gave 0.85, 0.57 and 0.38 mV at tt_27,
+   tt_85 and ff_85, but 4.45 mV at ff_85_rchigh, where the slew ended near 24 ns. 20 % more
+   reference current or a 20 % smaller Miller capacitor gave 1.6 to 20 mV there.
+
+The sizing tool then slewed and settled at ff_85_rchigh with the MiM high (doc/sizing.rst
+section 2), which gave a Miller capacitor of 1.92 pF against 2.32 pF and an OTA noise part of
+103.9 uVrms at ff_85 by the tool's count against 96.8 uVrms. The OTA noise aim pays, because
+95 uVrms would cost 0.97 mA. On the schematic the resized OTA gave 0.75, 0.90 and 1.86 mV at
+tt_27, ss_85 and ff_85_rchigh, against 0.69, 0.95 and 1.17 mV before. The drawn OTA now has a
+2 pF MiM from vbn to vss under the sinks, met1 along the drain and source strips of every device
+on miller_p/n and first_p/n, and the sinks' gate strap 0.6 um further from their drain strap,
+which took the fold-to-vbn coupling from 12.0 to 8.6 fF. Most of what remains is the sinks'
+gate poly beside their drain strips. Attempts 10, 12, 13 and 14 ran on that drawn OTA.
+
+10. With the nulling device as sized (null_ratio 3.0), the step peak was 0.21, 0.91 and 5.18 mV
+    at tt_27, tt_85 and ff_85_rchigh, where vbn's offset at the read was 0.55, 0.44 and 0.43 mV
+    against 1.42, 1.47 and 1.90 mV without the decap. At ff_85_rchigh the output overshot its
+    settled value by about 5 mV.
+11. On copies of the resized OTA's extraction before the decap and straps were drawn, with an
+    ideal 2 pF on vbn, the wire resistance of the five nets shorted and the nulling devices
+    from 0.5 to 1.2 times as wide, ff_85_rchigh held 1.0 mV only from 0.575 to 0.64 times, with
+    0.38 mV at 0.6 times, and tt_m40 set the lower edge with 0.97 mV at 0.575 times. The OTA
+    noise part rose from 85.9 to 93.4 uVrms at tt_27 at 0.625 times.
+12. With the nulling devices drawn for null_ratio 3.6, 4.0, 4.6, 5.0 and 5.6, ff_85_rchigh gave
+    2.15, 0.93, 1.52, 1.56 and 3.59 mV on the drawn straps, which leave 65 ohm on miller_p/n,
+    116 and 398 ohm on first_p/n and 343 ohm on null_gate between the farthest drain and source
+    terminals.
+13. The nulling ratio of 4.3 on the drawn OTA gave 0.95 mV at ss_85 and 0.58 mV at
+    ff_85_rchigh, and 4.2 gave 0.99, 0.76, 0.56, 0.31, 0.41 and 0.34 mV at ss_85, tt_85, ff_85,
+    tt_m40, ss_m40 and ss_27 with 0.56 mV at ff_85_rchigh, and 0.34 mV at tt_27 at 4.0, each
+    from one extracted ota_loop run. The OTA noise part rose by about 2 to 3 uVrms at tt_27,
+    tt_85 and ff_85, to 97.9 uVrms at tt_85 and 102.5 uVrms at ff_85, and was 105.0 uVrms at
+    ss_m40. At 4.3 check-prediction fails its
+    loop crossover band, 78.5 MHz predicted against 67.4 MHz at tt_27, because the tool's
+    nulling resistance reads about 50 % high (1180 against 784 ohm in ngspice). The
+    single-finger replica and twin, 1.48 and 2.5 um wide, sit 11 and 8 mV above the tables'
+    VGS, which come from 5 um devices, and the nulling devices sit near threshold.
+14. A replica and a twin at least 5 um wide remove that error. At the driver's density the
+    replica's branch then carries 16.9 uA instead of 5 uA, its pfet diode and mirror run at
+    gm/ID 14 instead of 20 to stay within 11 fingers, and check-prediction's crossover fell
+    within 2 % of ngspice at null_ratio 2.75 and 3.0. On the drawn OTA the step peak at
+    ff_85_rchigh was 1.98, 0.84, 0.72, 1.24 and 2.27 mV at null_ratio 2.5, 2.75, 3.0, 3.3 and
+    3.6, and at ss_85 1.71, 1.55, 1.56, 1.21 and 0.97 mV, each side over the aim where the other
+    meets it, and the supply reached 0.872 mA at ff_85_rchigh. With the replica at the driver's
+    density the nulling zero moves from 148 MHz at ff_85_rchigh to 190 MHz at ss_85 by the
+    tool's count, more than the narrow replica let it. This form was not kept either.
+
+The committed design therefore keeps the narrow replica and twin and the nulling ratio of 3.0,
+where check-prediction holds, and the step's aim is missed at ff_85_rchigh. The nulling ratio
+of 4.3, which met the aim at every corner tried, waits for a prediction of the narrow devices'
+VGS, from gm/ID tables with a width axis, so that the tool can tune the nulling device with the
+drawn resistance counted and check-prediction can hold the loop's margin.
+
+The common-mode loop's margin at ss_m40_rclow on the resized OTA was 55.3 degrees with the
+divider of 36 um, and 58.4, 59.9 and 59.7 degrees with dividers of 44, 52 and 60 um, with the
+loop's crossover falling from 7.6 to 3.3 MHz (``signoff sim signoff/mdac_pvt.toml cm_loop
+--corner ss_m40_rclow``, before the vbn decap). The margin stops rising near 60 degrees, so the
+divider stays at 36 um and the item stays open. The output common mode sat 22.2 mV above vcm
+there in each run (design review W3).
