@@ -74,4 +74,24 @@ Nothing gates on time.
 The table gives the figures before and after the repairs of CI's time, each from a clean clone
 of main with an empty HOME on this 8-core machine.
 
-CI_TABLE
+| Part                              | Commit b0211d7             | Commit 5674119            |
+|-----------------------------------|----------------------------|---------------------------|
+| `.ci/run`, wall                   | 34 min                     | 7.4 min (443 s)           |
+| `.ci/run`, CPU                    | 84 CPU-min                 | 36.7 CPU-min              |
+| pytest                            | 576 tests, 18 min, one process | 726 tests, 52 s, one worker a core |
+| test_size_regenerates_the_committed_files | 373 s              | 11.6 s, run alone         |
+| `make size`, one core             | 309 s                      | 13.4 s idle, 27 s loaded  |
+| signoff spec, 3 corners, wall     | 814 s                      | 285 s                     |
+| ota_ac, a corner                  | 308 to 415 s               | 219 to 265 CPU-s          |
+| ota_loop, a corner                | 292 to 374 s               | 167 to 190 CPU-s          |
+| sampled_noise, a corner           | 180 to 280 s               | 40 to 53 CPU-s            |
+| cm_loop, a corner                 | 77 to 111 s                | 29 to 43 CPU-s            |
+| ota_refresh, a corner             | not given                  | 41 to 48 CPU-s            |
+| faults                            | 70 s                       | 62 s                      |
+| OTA wiring resistors              | 27,825                     | 7,852                     |
+
+The earlier figures are those that the third review measured; the bench times there are wall
+times of runs that shared the machine. The later ones are one run's, with each bench's CPU time
+as it printed it. The benches on the OTA's extraction take most of the time, and about 27
+CPU-min of the 36.7 are theirs. The OTA-level benches leave CI once the stage's own benches
+hold their rows, so the whole stage's figure is still to come.
