@@ -124,16 +124,8 @@ def cuts_along(cell: gdstk.Cell, layer: str, box: Rect, size: float, space: floa
     along_x  = width(box) >= height(box)
     span     = width(box) if along_x else height(box)
     count, offset = cut_row(span, size, space, margin)
-    middle   = center(box)[1] if along_x else center(box)[0]
-    placed   = []
-    for index in range(count):
-        start = (box[0] if along_x else box[1]) + offset + index * (size + space)
-        if along_x:
-            cut = rect(start, middle - size / 2, start + size, middle + size / 2)
-        else:
-            cut = rect(middle - size / 2, start, middle + size / 2, start + size)
-        placed.append(rectangle(cell, layer, cut))
-    return placed
+    low      = box[0] if along_x else box[1]
+    return place_cuts(cell, layer, box, size, [low + offset + index * (size + space) for index in range(count)])
 
 
 def spread_cuts(cell: gdstk.Cell, layer: str, box: Rect, size: float, pitch: float,
@@ -147,10 +139,16 @@ def spread_cuts(cell: gdstk.Cell, layer: str, box: Rect, size: float, pitch: flo
     count   = 1 if free < 1e-9 else math.ceil(free / pitch - 1e-9) + 1
     step    = free / (count - 1) if count > 1 else 0.0
     first   = margin if count > 1 else (span - size) / 2
+    low     = box[0] if along_x else box[1]
+    return place_cuts(cell, layer, box, size, [rules.snap(low + first + index * step) for index in range(count)])
+
+
+def place_cuts(cell: gdstk.Cell, layer: str, box: Rect, size: float, starts: list) -> list[Rect]:
+    """Square cuts on the middle line of box along its longer side, each from its start."""
+    along_x = width(box) >= height(box)
     middle  = center(box)[1] if along_x else center(box)[0]
     placed  = []
-    for index in range(count):
-        start = rules.snap((box[0] if along_x else box[1]) + first + index * step)
+    for start in starts:
         if along_x:
             cut = rect(start, middle - size / 2, start + size, middle + size / 2)
         else:
