@@ -95,3 +95,18 @@ times of runs that shared the machine. The later ones are one run's, with each b
 as it printed it. The benches on the OTA's extraction take most of the time, and about 27
 CPU-min of the 36.7 are theirs. The OTA-level benches leave CI once the stage's own benches
 hold their rows, so the whole stage's figure is still to come.
+
+The supplies' repair was meant to move only the run time. The table gives ota_loop on the
+extracted netlists at the CI corners, by `signoff sim signoff/mdac.toml ota_loop`, at commit
+b0211d7 and at commit dd951f5, whose OTA differs from it only by the supplies drawn in few
+pieces. The bench there also prints vbn and its run time, and uses KLU in ota_ac and
+sampled_noise, none of which changes the circuit.
+
+| Corner | Step error (mV)  | Step peak (mV)  | OTA noise (uVrms) | Supply (mA)     |
+|--------|------------------|-----------------|-------------------|-----------------|
+| tt_27  | 1.529 and 1.538  | 1.523 and 1.538 | 84.16 and 84.08   | 0.828 and 0.823 |
+| ss_85  | 0.137 and 0.107  | 0.721 and 0.711 | 88.71 and 88.70   | 0.834 and 0.830 |
+| ff_85  | 0.192 and 0.333  | 0.954 and 0.954 | 94.49 and 94.48   | 0.865 and 0.860 |
+
+The step error at ff_85 moved by 0.14 mV because the read there falls where the residue still
+rings (design review P2), and its peak after the read did not move.
