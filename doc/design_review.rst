@@ -727,9 +727,9 @@ that stands for it.
        project's aim row ota_loop_step_peak holds step_peak_mv, the largest error from the read to
        that instant, at 1.0 mV beside the point row. With vbn held, the overshoot after the slew
        is no longer cancelled: at ff_85_rchigh it reaches about 5 mV with the nulling devices as
-       sized. A nulling ratio of 4.3 brought every corner tried under 1.0 mV, but the nulling
-       resistance's prediction then misses check-prediction's crossover band (row P3 and
-       doc/study.rst section 3.8).
+       sized. Nulling ratios of 4.2 and 4.3 kept every corner run under 1.0 mV (doc/study.rst
+       section 3.8, attempt 13), but the nulling resistance's prediction then misses
+       check-prediction's crossover band (row P3).
      - ota_loop_step_peak in signoff/stage.toml, doc/corners.rst (step peak column). Open:
        ``sursig:sizing:ota_loop_step_peak``.
    * - P3

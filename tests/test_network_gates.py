@@ -56,6 +56,6 @@ def test_equal_widths_are_far_from_balanced(tmp_path):
     assert imbalance((10, 0.15, 2), (10, 0.35, 4), tmp_path) > 3 * BALANCE
 
 
-def test_a_missing_gate_line_fails(monkeypatch, tmp_path):
+def test_a_missing_gate_line_fails():
     with pytest.raises(RuntimeError, match="no line of flip_x"):
         network_gate("flip_x")

@@ -93,6 +93,7 @@ def test_counts_round_trip(tmp_path):
     ("vdd,30\n", "no net,resistors header"),
     ("net,resistors\nvdd,thirty\n", "count line not understood"),
     ("net,resistors\n", "no resistor counts"),
+    ("net,resistors\nvdd,30\nvdd,31\n", "net vdd is counted twice"),
 ])
 def test_garbled_counts_fail(tmp_path, text, message):
     (tmp_path / "counts.csv").write_text(text)

@@ -35,19 +35,25 @@ def net_of(node: str) -> str:
     return node.split("__", 1)[0]
 
 
-def wiring_f(path: Path, nets=NETS) -> dict:
-    """Each net's wiring capacitance, every capacitor counted on each net that it touches."""
+def elements(path: Path, letter: str, pattern: re.Pattern, kind: str):
+    """Each element line of one kind in an extracted netlist, as its place and its match."""
     if not path.is_file():
         raise ParasiticsError(f"{path}: extracted netlist not found")
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.startswith((letter, letter.lower())):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise ParasiticsError(f"{path}:{number}: {kind} line not understood: {line.strip()}")
+        yield f"{path}:{number}", match
+
+
+def wiring_f(path: Path, nets=NETS) -> dict:
+    """Each net's wiring capacitance, every capacitor counted on each net that it touches."""
     totals = {net: 0.0 for net in nets}
     seen = set()
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith(("C", "c")):
-            continue
-        match = CAPACITOR.match(line)
-        if not match:
-            raise ParasiticsError(f"{path}:{number}: capacitor line not understood: {line.strip()}")
-        value = value_f(match.group(3), f"{path}:{number}")
+    for where, match in elements(path, "C", CAPACITOR, "capacitor"):
+        value = value_f(match.group(3), where)
         for net in {net_of(match.group(1)), net_of(match.group(2))}:
             seen.add(net)
             if net in totals:
@@ -60,19 +66,12 @@ def wiring_f(path: Path, nets=NETS) -> dict:
 
 def resistor_counts(path: Path) -> dict:
     """Wiring resistors of each net of an extracted netlist."""
-    if not path.is_file():
-        raise ParasiticsError(f"{path}: extracted netlist not found")
     counts = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith(("R", "r")):
-            continue
-        match = RESISTOR.match(line)
-        if not match:
-            raise ParasiticsError(f"{path}:{number}: resistor line not understood: {line.strip()}")
-        value_f(match.group(3), f"{path}:{number}")
+    for where, match in elements(path, "R", RESISTOR, "resistor"):
+        value_f(match.group(3), where)
         nets = {net_of(match.group(1)), net_of(match.group(2))}
         if len(nets) != 1:
-            raise ParasiticsError(f"{path}:{number}: wiring resistor joins {' and '.join(sorted(nets))}")
+            raise ParasiticsError(f"{where}: wiring resistor joins {' and '.join(sorted(nets))}")
         net = nets.pop()
         counts[net] = counts.get(net, 0) + 1
     if not counts:
@@ -98,6 +97,8 @@ def read_counts(path: Path) -> dict:
         match = COUNT_ROW.match(line)
         if not match:
             raise ParasiticsError(f"{path}: count line not understood: {line}")
+        if match.group(1) in counts:
+            raise ParasiticsError(f"{path}: net {match.group(1)} is counted twice")
         counts[match.group(1)] = int(match.group(2))
     if not counts:
         raise ParasiticsError(f"{path}: no resistor counts")
@@ -137,7 +138,7 @@ def render(totals: dict, estimates: dict, corner: str) -> str:
 
 def resistor_rows(before: dict, after: dict, nets: int) -> list[list[str]]:
     """The supplies, the inner nets, the nets with most resistors before, and the total."""
-    shown = list(SUPPLIES) + [net for net in NETS]
+    shown = list(SUPPLIES) + list(NETS)
     shown += [net for net, _ in sorted(before.items(), key=lambda item: -item[1]) if net not in shown][:nets]
     rows = [[net, str(before.get(net, 0)), str(after.get(net, 0))] for net in shown]
     rows.append(["all nets", str(sum(before.values())), str(sum(after.values()))])
