@@ -545,6 +545,13 @@ that stands for it.
        every neighbour pair on one side.
      - signoff run signoff/mdac.toml (ota_loop reset_first_mv, refresh_offset_mv, second_p_ua,
        second_n_ua). Open: ``sursig:sizing:ota_loop_step``.
+   * - B24
+     - signoff/pending called settling_error unmeasured and doc/sizing.rst section 5 called
+       settling met, while the extracted ota_loop step exceeds the row's 1.6 mV at ss_85 and
+       ff_85_rchigh.
+     - medium
+     - Both name the miss and the run that shows it.
+     - Open: ``mdac:spec:settling_error``, ``mdac_pvt:spec:settling_error``.
    * - W1
      - The common-mode margin holds only at the nominal corners. Over 29 mismatch samples of
        cm_loop at ss_m40 on the schematic, 4 gave 57.7 to 59.2 degrees, and ss_m40_rclow gave
