@@ -408,9 +408,9 @@ def document(forms) -> str:
     lines += ["The chosen form's budgets are judged below at their corners.", ""]
     lines += table(["Budget", "Corner", "Predicted", "Target", "Verdict"], verdicts(design))
     lines += paragraph(
-        "These verdicts judge the tables' prediction. After extraction, ota_loop's step misses the "
-        "specification's settling_error row of 1.6 mV at ss_85 and ff_85_rchigh (doc/corners.rst and "
-        "the settling_error rows of signoff/pending).")
+        "These verdicts judge the tables' prediction. After extraction, ota_loop's step error at the "
+        "read is over the 1.6 mV of the specification's settling_error row at ss_85 and ff_85_rchigh, "
+        "so the step misses that row (doc/corners.rst and the settling_error rows of signoff/pending).")
     lines += paying_text(design)
 
     lines += [
