@@ -548,7 +548,7 @@ that stands for it.
    * - B24
      - signoff/pending called settling_error unmeasured and doc/sizing.rst section 5 called
        settling met, while the extracted ota_loop step exceeds the row's 1.6 mV at ss_85 and
-       ff_85_rchigh.
+       ff_85_rchigh (signoff run signoff/mdac_pvt.toml of commit 9967deb).
      - medium
      - Both name the miss and the run that shows it.
      - Open: ``mdac:spec:settling_error``, ``mdac_pvt:spec:settling_error``.

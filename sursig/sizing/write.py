@@ -407,10 +407,13 @@ def document(forms) -> str:
                    step_rows(design))
     lines += ["The chosen form's budgets are judged below at their corners.", ""]
     lines += table(["Budget", "Corner", "Predicted", "Target", "Verdict"], verdicts(design))
+    limits = design.spec.limits
+    settling_mv = limits.settling_error_pct / 100 * limits.full_scale_v * 1000
     lines += paragraph(
         "These verdicts judge the tables' prediction. After extraction, ota_loop's step error at the "
-        "read is over the 1.6 mV of the specification's settling_error row at ss_85 and ff_85_rchigh, "
-        "so the step misses that row (doc/corners.rst and the settling_error rows of signoff/pending).")
+        f"read is over the {settling_mv:g} mV of the specification's settling_error row at ss_85 and "
+        "ff_85_rchigh, so the step misses that row (doc/corners.rst and the settling_error rows of "
+        "signoff/pending).")
     lines += paying_text(design)
 
     lines += [
