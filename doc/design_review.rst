@@ -550,7 +550,7 @@ that stands for it.
        settling met, while the extracted ota_loop step exceeds the row's 1.6 mV at ss_85 and
        ff_85_rchigh (signoff run signoff/mdac_pvt.toml of commit 9967deb).
      - medium
-     - Both name the miss and the run that shows it.
+     - Both name the miss.
      - Open: ``mdac:spec:settling_error``, ``mdac_pvt:spec:settling_error``.
    * - W1
      - The common-mode margin holds only at the nominal corners. Over 29 mismatch samples of
